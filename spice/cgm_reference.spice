@@ -1,0 +1,75 @@
+* ============================================================================
+* cgm_reference.spice: constant-gm reference and ramp current
+* ============================================================================
+* The ramp branch adds a V_GS/R current to the constant-gm current, so that
+* iref_ramp times R stays flat over process and temperature and the ramp
+* slope follows R and C_f alone.
+
+.subckt cgm_reference avdd avss ibias_ota ibias_cmp0 ibias_cmp1 ibias_cmp2
++ ibias_cmp3 ibias_cmp4 iref_ramp
+
+* ----------------------------------------------------------------------------
+* Beta multiplier, 10 uA a branch
+* ----------------------------------------------------------------------------
+* Both NMOS sit near weak inversion (gm/ID about 22), so the current leans
+* towards n VT ln(4) / R and its process spread stays near that of R.
+
+xn1   vn  vn  avss  avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ gm/ID 22 at 10 uA, L 0.5 for DIBL match with xn2
+xn2a  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ K = 4, one of four equal devices
+xn2b  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xn2c  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xn2d  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xr1   ns  avss avss       sky130_fd_pr__res_high_po w=1 l=13.7                                  $ 4.8 kohm, sets 10 uA at tt
+xp1   vn  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ gm/ID 7, strong inversion for mirror match
+xp2   vp  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ L 2 keeps the supply error near 1%
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* A weak pull-up holds st high while vn is low, and xkick then pulls vp down.
+* Once the core runs, xsense holds st within 30 mV of avss. The pull-up is a
+* stack of four devices because a single pfet_01v8 longer than 8 um fails the
+* model's parameter check at ss and -20 C.
+
+xpu1  st   avss pu1  avdd  sky130_fd_pr__pfet_01v8  w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 0.35 uA at tt, all four
+xpu2  pu1  avss pu2  avdd  sky130_fd_pr__pfet_01v8  w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpu3  pu2  avss pu3  avdd  sky130_fd_pr__pfet_01v8  w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpu4  pu3  avss avdd avdd  sky130_fd_pr__pfet_01v8  w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsense st  vn   avss avss  sky130_fd_pr__nfet_01v8  w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6       $ sinks 10 times the pull-up with the core on
+xkick vp   st   avss avss  sky130_fd_pr__nfet_01v8  w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off below 30 mV, a few uA at st = avdd
+
+* ----------------------------------------------------------------------------
+* Bias outputs
+* ----------------------------------------------------------------------------
+* Not cascoded. At ss and -20 C the mirror needs 0.35 V of V_SD out of the
+* 0.8 V left above a 0.9 V receiver, too little for a second device.
+
+xpo0  ibias_ota   vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ copies of xp2
+xpo1  ibias_cmp0  vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpo2  ibias_cmp1  vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpo3  ibias_cmp2  vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpo4  ibias_cmp3  vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpo5  ibias_cmp4  vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ----------------------------------------------------------------------------
+* CTAT current, V_GS(xvgs) over xr2
+* ----------------------------------------------------------------------------
+* xvgs runs deep in weak inversion so that its V_GS falls by about 1 mV/K.
+* The follower is lvt so that it keeps its headroom at ss and 1.71 V.
+
+xpb   vx   vp   avdd avdd  sky130_fd_pr__pfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the core current
+xvgs  vx   vr   avss avss  sky130_fd_pr__nfet_01v8     w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ gm/ID 24 at 2.5 uA
+xfol  pc   vx   vr   avss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6    $ gm/ID 20, low V_GS
+xr2   vr   avss avss       sky130_fd_pr__res_high_po   w=0.35 l=200                             $ 0.49 V / 2.5 uA
+xpc   pc   pc   avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 6, mirrors the CTAT current out
+
+* ----------------------------------------------------------------------------
+* Ramp branch, PTAT plus CTAT
+* ----------------------------------------------------------------------------
+* Equal parts of each keep iref_ramp within 1% from -20 to 85 C. The width
+* sets 5.9 uA, that is 192 units of the trim DAC at 30.8 nA.
+
+xpr1  iref_ramp vp avdd avdd sky130_fd_pr__pfet_01v8     w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xpr2  iref_ramp pc avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+
+.ends cgm_reference
