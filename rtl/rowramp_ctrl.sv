@@ -54,6 +54,7 @@ module rowramp_ctrl (
   logic [2:0] count_delay;
   logic [6:0] kept_trim;
   logic       load_seen;
+  logic       load_q;
   logic       armed;
 
   logic [6:0] gray;
@@ -172,6 +173,12 @@ module rowramp_ctrl (
     );
   end
 
+  // trim_load acts on its level while reset ends and on its rising edge after
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) load_q <= 1'b0;
+    else        load_q <= trim_load;
+  end
+
   // more current, faster ramp, lower code
   assign kept_trim = (final_code[4] < 7'(TARGET_CODE)) ? trim & ~(7'd1 << bit_index) : trim;
 
@@ -273,7 +280,7 @@ module rowramp_ctrl (
         default: begin
           if (running) begin
             // the last conversion is still recovering
-          end else if (trim_load) begin
+          end else if (trim_load && !load_q) begin
             trim      <= trim_in;
             half      <= 1'b1;
             load_seen <= 1'b1;

@@ -1,14 +1,21 @@
 // ============================================================================
-// rowramp_ctrl_cosim.sv: rowramp_ctrl with one input and one output vector
+// rowramp_ctrl_cosim.sv: rowramp_ctrl seen by d_cosim through two vectors
 // ============================================================================
 // vlnggen reorders ports, so d_cosim sees the controller through one vector
-// each way. Bit order, most significant first, is the node order of the
-// d_cosim instance in spice/rowramp_ctrl_cosim.spice.
+// each way. Its bit shifts are int-wide, so the output vector is kept within
+// 32 bits and the four channel codes leave one at a time through code_sel.
+// Bit order, most significant first, is the node order of the d_cosim
+// instance in spice/rowramp_ctrl_cosim.spice.
 
 module rowramp_ctrl_cosim (
-  input  logic [18:0] din,
-  output logic [50:0] dout
+  input  logic [20:0] din,
+  output logic [29:0] dout
 );
+
+  logic [1:0] code_sel;
+  logic [6:0] code [4];
+
+  assign code_sel = din[20:19];
 
   rowramp_ctrl ctrl (
     .clk        (din[18]),
@@ -19,21 +26,23 @@ module rowramp_ctrl_cosim (
     .delay_load (din[7]),
     .delay_in   (din[6:5]),
     .trip       (din[4:0]),
-    .samp       (dout[50]),
-    .az         (dout[49]),
-    .sel        (dout[48]),
-    .ramp_reset (dout[47]),
-    .steer      (dout[46]),
-    .half       (dout[45]),
-    .trim       (dout[44:38]),
-    .busy       (dout[37]),
-    .cal_done   (dout[36]),
-    .cal_fault  (dout[35]),
-    .cal_code   (dout[34:28]),
-    .code0      (dout[27:21]),
-    .code1      (dout[20:14]),
-    .code2      (dout[13:7]),
-    .code3      (dout[6:0])
+    .samp       (dout[29]),
+    .az         (dout[28]),
+    .sel        (dout[27]),
+    .ramp_reset (dout[26]),
+    .steer      (dout[25]),
+    .half       (dout[24]),
+    .trim       (dout[23:17]),
+    .busy       (dout[16]),
+    .cal_done   (dout[15]),
+    .cal_fault  (dout[14]),
+    .cal_code   (dout[13:7]),
+    .code0      (code[0]),
+    .code1      (code[1]),
+    .code2      (code[2]),
+    .code3      (code[3])
   );
+
+  assign dout[6:0] = code[code_sel];
 
 endmodule

@@ -1,0 +1,1 @@
+"""Measurements and flows of the rowramp bias macro."""
