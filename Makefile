@@ -33,17 +33,50 @@ $(COSIM): $(RTL)
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
+build/python.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 typ: $(COSIM)
 	signoff sim $(CONFIG) typ --corner tt
 
-test: $(COSIM)
+test: $(COSIM) build/python.stamp
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
+# Start-up search record
+# ----------------------------------------------------------------------------
+# The search takes about 6.7 us of transient, too long for CI. Each run is
+# appended to the record, and the tt run at 1.8 V and 27 C also rewrites the
+# trim that the typ bench loads. CORNER names the MOS process, and the
+# resistors and capacitors follow the signoff corner of that process (high
+# with ss, low with ff).
+CALIB_CORNER = $(or $(filter tt,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
+
+calib: $(COSIM)
+	@test -n "$(CALIB_CORNER)" || { echo "make calib: CORNER must be tt, ss or ff"; exit 1; }
+	signoff sim $(CONFIG) calib --corner $(CALIB_CORNER) --at vdd=$(VDD) --at dvdd=$(VDD) \
+	    --at temp=$(T) --out build/calib_$(CORNER)_$(VDD)_$(T)
+	$(PYTHON) -m rowramp.calib_record --run build/calib_$(CORNER)_$(VDD)_$(T) \
+	    --corner $(CALIB_CORNER) --vdd $(VDD) --temp $(T)
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+# make size reads the tables of CORNER and T, which make tables must have
+# written first.
+tables:
+	$(PYTHON) -m rowramp.tables --corner $(CORNER) --temp $(T) --vdd $(VDD)
+
+size:
+	$(PYTHON) -m rowramp.size --corner $(CORNER) --temp $(T)
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-calib tables size layout drc lvs pex model datasheet:
+layout drc lvs pex model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

@@ -30,12 +30,12 @@ icmp   avdd     ibias_cmp 10u
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
-* samp falls at 80 ns, rst at 85 ns, az at 90 ns, sel rises at 100 ns and
-* the ramp current starts at 105 ns
-vrs    rst_in  0 pwl(0 {dvdd}  85n {dvdd}  85.1n 0)
-vsm    samp_in 0 pwl(0 {dvdd}  80n {dvdd}  80.1n 0)
-vaz    az_in   0 pwl(0 {dvdd}  90n {dvdd}  90.1n 0)
-vsl    sel_in  0 pwl(0 0      100n 0      100.1n {dvdd})
+* samp falls at 75 ns, rst at 80 ns, az at 85 ns, sel rises at 95 ns and
+* the ramp current starts at 105 ns, as in the controller
+vrs    rst_in  0 pwl(0 {dvdd}  80n {dvdd}  80.1n 0)
+vsm    samp_in 0 pwl(0 {dvdd}  75n {dvdd}  75.1n 0)
+vaz    az_in   0 pwl(0 {dvdd}  85n {dvdd}  85.1n 0)
+vsl    sel_in  0 pwl(0 0       95n 0       95.1n {dvdd})
 xdrst  dvdd 0 rst_in  rst  rst_b  switch_driver
 xdsmp  dvdd 0 samp_in samp samp_b switch_driver
 xdaz   dvdd 0 az_in   az   az_b   switch_driver
@@ -81,8 +81,8 @@ while k < 9
   if k = 0
     let minus = -99
     let plus = -99
-    meas tran minus find v(xch.o1m) at=89n
-    meas tran plus find v(xch.o1p) at=89n
+    meas tran minus find v(xch.o1m) at=84n
+    meas tran plus find v(xch.o1p) at=84n
     if minus < -1 or plus < -1
       echo "offset: stored offset measure failed"
       quit 1

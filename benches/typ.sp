@@ -38,14 +38,16 @@ rcal vcal_s vcal 100
 * ----------------------------------------------------------------------------
 vclk clk_s 0 pulse(0 {dvdd} 2.5n 100p 100p 2.4n 5n)
 rclk clk_s clk 50
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {dvdd})
+* Reset is held 220 ns, so the bias lines recover from the switches closing
+* at the first clock edge before the reference conversion.
+vrst rst_n 0 pwl(0 0 220n 0 220.1n {dvdd})
 vload trim_load 0 {dvdd}
-vstart start 0 pwl(0 0 481n 0 481.1n {dvdd} 491n {dvdd} 491.1n 0)
+vstart start 0 pwl(0 0 681n 0 681.1n {dvdd} 691n {dvdd} 691.1n 0)
 vdl delay_load 0 0
 vd1 delay_in1 0 0
 vd0 delay_in0 0 0
-vcs1 code_sel1 0 pwl(0 0 970n 0 970.1n {dvdd})
-vcs0 code_sel0 0 pwl(0 0 960n 0 960.1n {dvdd} 970n {dvdd} 970.1n 0 980n 0 980.1n {dvdd})
+vcs1 code_sel1 0 pwl(0 0 1170n 0 1170.1n {dvdd})
+vcs0 code_sel0 0 pwl(0 0 1160n 0 1160.1n {dvdd} 1170n {dvdd} 1170.1n 0 1180n 0 1180.1n {dvdd})
 
 * ----------------------------------------------------------------------------
 * Macro
@@ -64,33 +66,33 @@ xctrl dvdd 0 clk rst_n start trim_load
 set num_threads=1
 save v(busy) v(cal_done) v(dvdd) v(avdd) i(vavdd) v(cal6) v(cal5) v(cal4) v(cal3) v(cal2) v(cal1) v(cal0)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(steer) v(ramp)
-tran 50p 1000n
+tran 50p 1200n
 
 * conversion window of the pattern
-meas tran t_start when v(busy)=0.9 rise=1 td=480n
-meas tran t_end   when v(busy)=0.9 fall=1 td=480n
+meas tran t_start when v(busy)=0.9 rise=1 td=680n
+meas tran t_end   when v(busy)=0.9 fall=1 td=680n
 meas tran t_ref   when v(cal_done)=0.9 rise=1
 meas tran i_avg avg i(vavdd) from=t_start to=t_end
 
 * codes: each bit at its own read time
-meas tran v_d find v(dvdd) at=950n
+meas tran v_d find v(dvdd) at=1150n
 meas tran v_a avg v(avdd) from=t_start to=t_end
 let th = 0.5*v_d
-meas tran r6 find v(cal6) at=955n
-meas tran r5 find v(cal5) at=955n
-meas tran r4 find v(cal4) at=955n
-meas tran r3 find v(cal3) at=955n
-meas tran r2 find v(cal2) at=955n
-meas tran r1 find v(cal1) at=955n
-meas tran r0 find v(cal0) at=955n
+meas tran r6 find v(cal6) at=1155n
+meas tran r5 find v(cal5) at=1155n
+meas tran r4 find v(cal4) at=1155n
+meas tran r3 find v(cal3) at=1155n
+meas tran r2 find v(cal2) at=1155n
+meas tran r1 find v(cal1) at=1155n
+meas tran r0 find v(cal0) at=1155n
 let code_cal = (r6 gt th)*64 + (r5 gt th)*32 + (r4 gt th)*16 + (r3 gt th)*8 + (r2 gt th)*4 + (r1 gt th)*2 + (r0 gt th)
 
 let codes = vector(4)
 let at_times = vector(4)
-let at_times[0] = 958n
-let at_times[1] = 968n
-let at_times[2] = 978n
-let at_times[3] = 988n
+let at_times[0] = 1158n
+let at_times[1] = 1168n
+let at_times[2] = 1178n
+let at_times[3] = 1188n
 let k = 0
 repeat 4
   let tread = at_times[k]
@@ -128,7 +130,7 @@ echo "code_ch2 = $&ch2"
 echo "code_ch3 = $&ch3"
 echo "code_cal = $&code_cal"
 echo "conversion_ns = $&conv_ns"
-if t_end < 950n
+if t_end < 1150n
   echo "error_lsb = $&worst"
   echo "analog_power_mw = $&power"
 else

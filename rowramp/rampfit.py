@@ -4,11 +4,11 @@
 import numpy as np
 
 
-def deviation_pct(times, volts, start_level, full_scale, low=0.05, high=0.95):
-    """Worst deviation from a straight line, as a share of full scale.
+def fit_line(times, volts, start_level, full_scale, low=0.05, high=0.95):
+    """Least-squares line through the samples between low and high of full scale.
 
-    The line is fitted by least squares to the samples whose rise above
-    start_level lies between low and high of full_scale.
+    The samples are chosen by their rise above start_level. Returns the
+    slope, the offset and the residuals inside the span.
     """
     times = np.asarray(times, dtype=float)
     volts = np.asarray(volts, dtype=float)
@@ -26,4 +26,10 @@ def deviation_pct(times, volts, start_level, full_scale, low=0.05, high=0.95):
     if slope <= 0:
         raise ValueError("the ramp does not rise")
     residual = volts[inside] - (slope * times[inside] + offset)
-    return float(np.max(np.abs(residual)) / full_scale * 100.0), float(slope)
+    return float(slope), float(offset), residual
+
+
+def deviation_pct(times, volts, start_level, full_scale, low=0.05, high=0.95):
+    """Worst deviation from a straight line, as a share of full scale, and the slope."""
+    slope, _, residual = fit_line(times, volts, start_level, full_scale, low, high)
+    return float(np.max(np.abs(residual)) / full_scale * 100.0), slope

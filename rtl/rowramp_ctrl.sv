@@ -32,10 +32,13 @@ module rowramp_ctrl (
   // Timing, in clock cycles
   // --------------------------------------------------------------------------
   localparam int WAIT_CYCLES   = 600;  // 3 us for the reference and bias lines
-  localparam int HOLD_START    = 16;
-  localparam int RESET_OFF     = 17;
-  localparam int ZERO_START    = 18;
-  localparam int SELECT_START  = 20;
+  localparam int HOLD_START    = 15;
+  localparam int RESET_OFF     = 16;
+  localparam int ZERO_START    = 17;
+  // Select takes two cycles, so the step that node P puts on the ramp bus
+  // through the preamps has settled before the release and before the
+  // latches arm.
+  localparam int SELECT_START  = 19;
   localparam int RAMP_START    = 21;
   localparam int RECOVER_START = 86;
   localparam int LAST_CYCLE    = 89;

@@ -14,12 +14,14 @@
 * Both NMOS sit near weak inversion (gm/ID about 22), so the current leans
 * towards n VT ln(4) / R and its process spread stays near that of R.
 
+* size: gm/ID 21.9562, 10 uA
 xn1   vn  vn  avss  avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ gm/ID 22 at 10 uA, L 0.5 for DIBL match with xn2
 xn2a  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ K = 4, one of four equal devices
 xn2b  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xn2c  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xn2d  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xr1   ns  avss avss       sky130_fd_pr__res_high_po w=1 l=13.7                                  $ 4.8 kohm, sets 10 uA at tt
+* size: gm/ID 7.114, 10 uA
 xp1   vn  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ gm/ID 7, strong inversion for mirror match
 xp2   vp  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ L 2 keeps the supply error near 1%
 

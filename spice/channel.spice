@@ -53,6 +53,7 @@ xap_m  inn az_b ibias avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=
 * ----------------------------------------------------------------------------
 * Preamp
 * ----------------------------------------------------------------------------
+* size: gm/ID 11.803, 32 uA
 xm1    o1m inp tail1 avss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ gm/ID 12 at 32 uA, 10 um2 for 2.4 mV pair sigma
 xm2    o1p inn tail1 avss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ matched to xm1
 xr1m   avdd o1m avss sky130_fd_pr__res_high_po w=0.35 l=13                                               $ 13 kOhm, gain 5, 0.4 V drop, 1 ns pole

@@ -25,6 +25,7 @@ xpb   pbias pbias avdd  avdd sky130_fd_pr__pfet_01v8     w=8   l=0.5 ad=2.32  as
 xpt   tail  pbias avdd  avdd sky130_fd_pr__pfet_01v8     w=64  l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * pair, 35 uA a side on 40 um, gm/ID about 14 at ss_cold
+* size: gm/ID 11.68, 9 uA
 xpn1  dn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xpn2  dn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xpn3  dn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9   as=2.9   pd=20.58 ps=20.58
@@ -43,6 +44,7 @@ xnl   first dn    avss  avss sky130_fd_pr__nfet_01v8_lvt w=6   l=0.5 ad=1.74  as
 * Output stage
 * ----------------------------------------------------------------------------
 * driver, 5.5 times the load at its current density, so no systematic offset
+* size: gm/ID 12.2235, 206 uA
 xno   out   first avss  avss sky130_fd_pr__nfet_01v8_lvt w=33  l=0.5 ad=9.57  as=9.57  pd=66.58 ps=66.58
 * current source, 22 units, about 200 uA
 xpo   out   pbias avdd  avdd sky130_fd_pr__pfet_01v8     w=176 l=0.5 ad=51.04 as=51.04 pd=352.6 ps=352.6

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rowramp.rampfit import deviation_pct
+from rowramp.rampfit import deviation_pct, fit_line
 
 
 def ramp(bow):
@@ -17,6 +17,14 @@ def test_straight_ramp_has_no_deviation():
     deviation, slope = deviation_pct(times, volts, 0.45, 0.72)
     assert deviation < 1e-6
     assert slope == pytest.approx(2.25e6, rel=1e-6)
+
+
+def test_line_offset_is_the_start():
+    times, volts = ramp(0.0)
+    slope, offset, residual = fit_line(times + 100e-9, volts, 0.45, 0.72)
+    assert slope == pytest.approx(2.25e6, rel=1e-6)
+    assert offset == pytest.approx(0.45 - 2.25e6 * 100e-9, abs=1e-6)
+    assert np.max(np.abs(residual)) < 1e-9
 
 
 def test_bow_scales_linearly():
