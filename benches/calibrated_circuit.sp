@@ -24,11 +24,13 @@ vbotsrc vbot_s 0 {vbot_v}
 rbot    vbot_s vbot 20
 cbot    vbot 0 10p
 
-* held pattern at code centres; vin0 goes above full scale after the
-* pattern conversion, while every channel tracks its input again
+* held pattern at code centres; after the pattern conversion, while every
+* channel tracks its input again, vin0 goes above full scale and vin1 below
+* vbot
 vin0 vin0_s 0 pwl(0 {vbot_v + 1.5*lsb} {settle + @OVER_NS@n} {vbot_v + 1.5*lsb}
 +                 {settle + @OVER_NS@n + 1n} {vbot_v + @OVER_V@})
-vin1 vin1_s 0 {vbot_v + 40.5*lsb}
+vin1 vin1_s 0 pwl(0 {vbot_v + 40.5*lsb} {settle + @OVER_NS@n} {vbot_v + 40.5*lsb}
++                 {settle + @OVER_NS@n + 1n} {vbot_v + @UNDER_V@})
 vin2 vin2_s 0 {vbot_v + 85.5*lsb}
 vin3 vin3_s 0 {vbot_v + 124.5*lsb}
 vcal vcal_s 0 {vbot_v + 0.7}
@@ -66,11 +68,12 @@ vti2   trim_in2 0 {@TRIM2@*dvdd}
 vti1   trim_in1 0 {@TRIM1@*dvdd}
 vti0   trim_in0 0 {@TRIM0@*dvdd}
 
-* code_sel steps from channel 3 down to 0 after the pattern conversion and
-* stays on channel 0 for the over-range conversion
+* code_sel steps from channel 3 down to 0 after the pattern conversion,
+* stays on channel 0 for the over-range conversion and then shows channel 1
 vcs1 code_sel1 0 pwl(0 {dvdd} {settle + 980n} {dvdd} {settle + 980.1n} 0)
 vcs0 code_sel0 0 pwl(0 {dvdd} {settle + 965n} {dvdd} {settle + 965.1n} 0 {settle + 980n} 0
-+                    {settle + 980.1n} {dvdd} {settle + 995n} {dvdd} {settle + 995.1n} 0)
++                    {settle + 980.1n} {dvdd} {settle + 995n} {dvdd} {settle + 995.1n} 0
++                    {settle + @UNDER_SELECT_NS@n} 0 {settle + @UNDER_SELECT_NS@n + 0.1n} {dvdd})
 
 * ----------------------------------------------------------------------------
 * Macro

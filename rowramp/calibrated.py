@@ -44,8 +44,11 @@ SLOPE_STOP    = SLOPE_STEER + 325e-9
 SLOPE_RISE    = (0.05, 0.65)
 BRACKET       = 8
 SETTLE        = 200e-9
-CIRCUIT_STOP  = SETTLE + 1385e-9
+CIRCUIT_STOP  = SETTLE + 1400e-9
 OVER_STEP     = 925e-9
+UNDER_RANGE_V = -0.025
+UNDER_SELECT  = 1385e-9
+UNDER_READ    = SETTLE + 1395e-9
 REFERENCE_LAG = 5e-9
 PATTERN_READS = tuple(SETTLE + when for when in (1010e-9, 990e-9, 975e-9, 960e-9))
 
@@ -386,8 +389,14 @@ def circuit_figures(columns, supply):
         final = code_at(columns, CODE_BITS, times[-1], supply)
         raise DesignError(f"the over-range channel (channel 0) reads {before} before and {final} "
                           f"after its ramp end, so the change to {TOP_CODE} was not seen")
+
+    # channel 1 sits below vbot in the over-range conversion and trips
+    # before the count starts
+    under = code_at(columns, CODE_BITS, UNDER_READ, supply)
+    if under != 0:
+        raise DesignError(f"channel 1 below vbot reads {under}, not 0")
     return {"reference": reference, "codes": codes, "fullscale": shown - steers[2],
-            "steers": steers}
+            "under": under, "steers": steers}
 
 
 def circuit_run(folder, trim, cells, supply):
@@ -397,7 +406,9 @@ def circuit_run(folder, trim, cells, supply):
     template = (ROOT / "benches" / "calibrated_circuit.sp").read_text()
     fields = dict(cells, STOP_NS=f"{CIRCUIT_STOP * 1e9:g}", SETTLE_NS=f"{SETTLE * 1e9:g}",
                   OVER_NS=f"{OVER_STEP * 1e9:g}",
-                  OVER_V=f"{OVER_RANGE_V:g}", DATA="circuit.dat", **trim_fields(trim))
+                  OVER_V=f"{OVER_RANGE_V:g}", UNDER_V=f"{UNDER_RANGE_V:g}",
+                  UNDER_SELECT_NS=f"{UNDER_SELECT * 1e9:g}", DATA="circuit.dat",
+                  **trim_fields(trim))
     seconds = run_ngspice(folder, fill(template, fields), "circuit_run_done")
     columns = read_run(folder / "circuit.dat", 23, CIRCUIT_STOP)
     return circuit_figures(columns, supply), seconds
@@ -471,6 +482,7 @@ def main():
     print(f"reference_error_lsb = {abs(result['reference'] - TARGET_CODE)}")
     print(f"trim_code = {trim}")
     print(f"fullscale_ns = {result['fullscale'] * 1e9:.2f}")
+    print(f"under_range_code = {result['under']}")
 
 
 if __name__ == "__main__":

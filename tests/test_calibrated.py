@@ -154,8 +154,8 @@ def bus(times, changes, supply=1.8):
     return [np.where((codes >> (6 - bit)) & 1, supply, 0.0) for bit in range(7)]
 
 
-def circuit_columns(over_code=127, pattern=(1, 40, 85, 124)):
-    times = np.arange(0, SETTLE + 1385e-9, 0.1e-9)
+def circuit_columns(over_code=127, pattern=(1, 40, 85, 124), under_code=0):
+    times = np.arange(0, SETTLE + 1400e-9, 0.1e-9)
     steer = np.zeros_like(times)
     for start in (132.5e-9, 592.5e-9, 1052.5e-9):
         steer[(times >= SETTLE + start) & (times < SETTLE + start + 325e-9)] = 1.8
@@ -163,7 +163,7 @@ def circuit_columns(over_code=127, pattern=(1, 40, 85, 124)):
     cal = bus(times, [(SETTLE + 457.6e-9, 112)])
     # code_sel shows channel 3, 2, 1, then 0, as in the deck
     changes = [(917.6e-9, pattern[3]), (965e-9, pattern[2]), (980e-9, pattern[1]),
-               (995e-9, pattern[0]), (1377.6e-9, over_code)]
+               (995e-9, pattern[0]), (1377.6e-9, over_code), (1385.1e-9, under_code)]
     code = bus(times, [(SETTLE + when, code) for when, code in changes])
     rest = [np.zeros_like(times)] * 6
     return np.array([times, steer, cal_done, *cal, *code, *rest])
@@ -182,6 +182,12 @@ def test_circuit_figures_need_the_top_code():
     # a channel that already reads 127 shows no change to time
     with pytest.raises(DesignError):
         circuit_figures(circuit_columns(pattern=(127, 40, 85, 124)), 1.8)
+
+
+def test_circuit_figures_need_zero_below_vbot():
+    assert circuit_figures(circuit_columns(), 1.8)["under"] == 0
+    with pytest.raises(DesignError):
+        circuit_figures(circuit_columns(under_code=1), 1.8)
 
 
 def test_circuit_figures_need_three_conversions():

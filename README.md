@@ -51,8 +51,11 @@ exists yet.
 | model_agreement, calibration_time, dnl | | not built | | | model |
 | logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
 
-Each run is `signoff sim signoff/rowramp.toml BENCH --corner CORNER` on
-the schematic. The calibrated bench finds its trim from short runs of the
+Each figure was printed by `signoff sim signoff/rowramp.toml BENCH
+--corner CORNER` on the schematic, and the whole `signoff run` of CI on a
+clean clone gave the same figures. In the calibrated bench an input
+0.825 V above vbot reads 127 and one 25 mV below vbot reads 0 at every
+corner. The calibrated bench finds its trim from short runs of the
 transistor core and the controller's search rule, because the model does
 not exist yet.
 
