@@ -4,26 +4,22 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from rowramp.codes import code_from_volts
-from rowramp.ngspice import SimulationError, read_columns
+from rowramp.codes import BITS, COUNT_DELAY, HALF_PERIOD, code_from_volts
+from rowramp.ngspice import SimulationError, read_waveforms, run_batch, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # ----------------------------------------------------------------------------
 # Controller constants
 # ----------------------------------------------------------------------------
-BITS          = 7
 TOP_CODE      = (1 << BITS) - 1
 TARGET_CODE   = 112
-HALF_PERIOD   = 2.5e-9
-COUNT_DELAY   = 2
 MSB_TRIAL     = 1 << (BITS - 1)
 
 # The short runs time the trip from the steering edge at the core pin. In
@@ -117,13 +113,6 @@ def crossing(times, values, level, after=0.0, rising=True):
         if found > after:
             return float(found)
     return None
-
-
-def value_at(times, values, when):
-    times = np.asarray(times, dtype=float)
-    if not times[0] <= when <= times[-1]:
-        raise SimulationError(f"no data at {when * 1e9:.1f} ns")
-    return float(np.interp(when, times, values))
 
 
 def ramp_slope(times, volts, start, stop, rise=SLOPE_RISE):
@@ -253,15 +242,10 @@ def run_ngspice(folder, deck, marker):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
     started = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+    text = run_batch(folder, "deck.sp", "ngspice.log")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "aborted" in lowered:
+        if "timestep too small" in lowered or "aborted" in lowered:
             raise SimulationError(f"ngspice in {folder}: {line.strip()}")
     if f"{marker} = 1" not in text:
         raise SimulationError(f"ngspice in {folder} stopped before its end")
@@ -271,16 +255,12 @@ def run_ngspice(folder, deck, marker):
 def read_run(path, count, stop):
     """Columns of a wrdata file that must reach the stop time."""
     try:
-        rows = np.array(read_columns(path, count))
+        columns = read_waveforms(path, count)
     except OSError as error:
         raise SimulationError(f"no data from the run: {error}") from error
-    if not np.all(np.isfinite(rows)):
-        raise SimulationError(f"{path} holds a value that is not finite")
-    if rows[-1, 0] < stop * (1 - 1e-6):
-        raise SimulationError(f"{path} ends at {rows[-1, 0] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
-    if np.any(np.diff(rows[:, 0]) < 0):
-        raise SimulationError(f"{path}: time runs backwards")
-    return rows.T
+    if columns[0][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path} ends at {columns[0][-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    return columns
 
 
 # ----------------------------------------------------------------------------

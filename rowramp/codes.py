@@ -3,7 +3,9 @@
 # ============================================================================
 from rowramp.ngspice import SimulationError
 
-BITS = 7
+BITS        = 7
+HALF_PERIOD = 2.5e-9     # one code, a clock edge at 200 MHz
+COUNT_DELAY = 2          # default count start, in half-periods after steer
 
 
 def binary_to_gray(value):

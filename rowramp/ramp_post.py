@@ -6,14 +6,13 @@ import sys
 
 import numpy as np
 
-from rowramp.ngspice import SimulationError, read_columns
+from rowramp.codes import COUNT_DELAY, HALF_PERIOD
+from rowramp.ngspice import SimulationError, read_waveforms, value_at
 from rowramp.rampfit import fit_line
 
 # ----------------------------------------------------------------------------
 # Count timing and data layout
 # ----------------------------------------------------------------------------
-HALF_PERIOD = 2.5e-9
-COUNT_DELAY = 2
 CODES       = 128
 HOLD_WIDTH  = 1e-9
 GRID        = 50e-12
@@ -25,12 +24,8 @@ def load(path):
     """Columns of the ramp data file, as a dict of arrays."""
     if not os.path.isfile(path):
         raise SimulationError(f"{path} is missing: the simulation wrote no ramp data")
-    table = np.array(read_columns(path, len(COLUMNS)))
-    if not np.all(np.isfinite(table)):
-        raise SimulationError(f"{path} holds values that are not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise SimulationError(f"{path}: time runs backwards")
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    columns = read_waveforms(path, len(COLUMNS))
+    return dict(zip(COLUMNS, columns))
 
 
 def crossings(times, values, threshold):
@@ -59,12 +54,6 @@ def ramp_windows(times, steer):
         if later:
             windows.append((release, later[0]))
     return windows
-
-
-def level_at(times, volts, when):
-    if not times[0] <= when <= times[-1]:
-        raise SimulationError(f"no data at {when * 1e9:.2f} ns")
-    return float(np.interp(when, times, volts))
 
 
 def held_level(times, volts, release, width=HOLD_WIDTH):
@@ -96,7 +85,7 @@ def measure_ramp(times, volts, release, stop):
             "before the end of the count")
     end = min(end, stop)
     start = held_level(times, volts, release)
-    rise = level_at(times, volts, end) - level_at(times, volts, begin)
+    rise = value_at(times, volts, end) - value_at(times, volts, begin)
     if rise <= 0:
         raise SimulationError(
             f"the ramp released at {release * 1e9:.1f} ns does not rise "
@@ -150,7 +139,7 @@ def analyse(data):
     codes = first_trips(data["time"], trips, *windows[1], threshold)
     begin, end = count_window(windows[1][0])
     end = min(end, windows[1][1])
-    step = level_at(data["time"], data["isum"], end) - level_at(data["time"], data["isum"], begin)
+    step = value_at(data["time"], data["isum"], end) - value_at(data["time"], data["isum"], begin)
     return figures(zero, full), {"trip_codes": codes, "isum_step": step}
 
 

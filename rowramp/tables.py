@@ -6,14 +6,13 @@ import csv
 import math
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from rowramp.ngspice import SimulationError, read_figures
+from rowramp.ngspice import SimulationError, read_figures, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "tables"
@@ -296,21 +295,6 @@ def at_current_density(table, id_per_w, source="table"):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_ngspice(deck, folder, log_name):
-    log = folder / log_name
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise SimulationError(f"ngspice {deck} failed (exit {result.returncode}), see {log}:\n{tail}")
-    for line in text.splitlines():
-        if line.lower().startswith("error"):
-            raise SimulationError(f"ngspice {deck}: {line.strip()} (see {log})")
-    return text
-
-
 def sweep_tables(folder, pairs):
     """Run the MOS sweep in folder and return {(model, L): table}."""
     # the deck appends to its AC files, so old ones must go first
@@ -318,7 +302,7 @@ def sweep_tables(folder, pairs):
         (folder / name).unlink(missing_ok=True)
     (folder / "devices.spice").write_text(devices_netlist(pairs))
     shutil.copy(DECKS / "mos_sweep.sp", folder / "mos_sweep.sp")
-    text = run_ngspice("mos_sweep.sp", folder, "mos_sweep.log")
+    text = run_batch(folder, "mos_sweep.sp", "mos_sweep.log")
     points = int(read_figures(text, ["sweep_points"])["sweep_points"])
 
     dc = read_raw(folder / "dc.raw")[0]
@@ -351,7 +335,7 @@ def sweep_tables(folder, pairs):
 def delay_table(folder):
     """Run the comparator deck in folder and return its table and threshold."""
     shutil.copy(DECKS / "comparator_delay.sp", folder / "comparator_delay.sp")
-    text = run_ngspice("comparator_delay.sp", folder, "comparator_delay.log")
+    text = run_batch(folder, "comparator_delay.sp", "comparator_delay.log")
     figures = read_figures(text, ["points", "threshold_mv"])
     count = int(figures["points"])
     names = [f"overdrive_mv_{k}" for k in range(count)] + [f"delay_ns_{k}" for k in range(count)]
