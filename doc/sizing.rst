@@ -119,7 +119,9 @@ the width that make size would write from the ss, -20 C tables (dry run).
      - 1.06 GHz
      - 7.755
 
-The currents are those of a tt, 27 C operating point. Near weak inversion
+The currents are those of a tt, 27 C operating point of the schematic,
+and the fT values and widths come from make tables at tt, 27 C and at ss,
+-20 C with the kit's models. Near weak inversion
 a small change of gm/ID moves the width a lot, so the reference's nfet
 target needs four decimals. Mirror outputs (xpo0 to xpo5, xpt, xpo) are
 set by their ratios and carry no tag.

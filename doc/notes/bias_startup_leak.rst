@@ -10,3 +10,5 @@ With a two-device pull-up and a 2 um sense device, the start-up node stayed near
 ---------------
 
 The pull-up current was close to what the sense device sinks at the core's V_GS. The pull-up is now four long devices in series (0.35 uA) and the sense device is 4 um wide, so the start-up node settles within 30 mV of avss at every corner and the kick device is off.
+
+The figures are from the startup testbench and operating points on the schematic, run while the reference was designed.

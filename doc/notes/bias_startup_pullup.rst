@@ -10,3 +10,5 @@ The start-up pull-up of the constant-gm reference was one pfet_01v8 with W = 0.4
 ---------------
 
 The kit's bin for that length yields an invalid parameter at the cold slow corner. The pull-up is now a stack of four devices of L = 8 um, which gives about the same current (0.35 uA at tt) and simulates at every corner.
+
+The figures are from operating points of the reference on the schematic, run while it was designed.

@@ -20,3 +20,5 @@ flowed into an open port.
 The bias line itself is now the reset node. ibias enters the 7 kOhm poly
 resistor above the receiving diode, so the reset level sits 70 mV above
 the mirror gate (0.92 V at tt) and the four reset gates tie to it.
+
+The figures are from the first operating point of the channel on the schematic.

@@ -20,3 +20,5 @@ preamp input, about 15 fF in all.
 A 96 fF cap_mim_m3_1 from P to avss sets the charge sharing. The measured
 gain is 0.904 at tt (slow ramp, a 0.7 V step), and the offset testbench
 uses that value.
+
+The figures are from channel simulations on the schematic, run while the channel was designed. Those runs are not kept in the project.

@@ -23,3 +23,5 @@ inverter threshold are then stored with the rest, and the remaining
 threshold step of the next inverter divides by the whole chain's gain.
 The zero-signal offset at tt fell to about -1 mV, and its spread over 30
 mismatch samples is 0.2 mV sigma.
+
+The figures are from channel simulations on the schematic with a slow stand-in ramp, run while the channel was designed, and from the offset testbench (30 samples, tt). The stand-in runs are not kept in the project.

@@ -22,3 +22,5 @@ The hold switch is a lone lvt pfet, whose release charge always lifts the
 inverter input and pushes trip further low. The first inverter is skewed
 low and the second high, so their thresholds differ by about 0.35 V.
 Trip now rests low at tt, ss_cold and ff_hot.
+
+The figures are from channel simulations on the schematic, run while the channel was designed. Those runs are not kept in the project.

@@ -62,9 +62,9 @@ shorter, so a conversion still takes 90 cycles and the steering edge keeps
 its place. The bus has 9 ns to settle before the release. A spurious trip
 of a channel near code 0 is expected to clear 5 ns earlier than before,
 about 7 ns before the latches arm, but that case has not been run again.
-The ramp testbench, now run at the trim that puts the reference at code
-112 at each corner, gives the start shifts below. The offset testbench
-follows the same sequence.
+The ramp testbench on the schematic, now run at the trim that puts the
+reference at code 112 at each corner, gives the start shifts below. The
+offset testbench follows the same sequence.
 
 .. list-table::
    :header-rows: 1

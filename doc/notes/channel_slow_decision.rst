@@ -22,3 +22,5 @@ threshold.
 Both inverters use 0.15 um devices (0.3 um for the second nfet). The first
 draws 17 uA at threshold, but only while az is high. The delay is now
 2.0 ns at tt, 2.5 ns at ss_cold and 1.7 ns at ff_hot.
+
+The figures are from channel simulations on the schematic with a 2.25 V/us ramp, run while the channel was designed. Those runs are not kept in the project.

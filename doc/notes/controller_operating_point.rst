@@ -41,3 +41,5 @@ against 111.78 in the next conversion. The design is not changed, because
 a chip holds reset for much longer than this after power-up. The calib
 testbench still releases reset at 20 ns, because its first conversion
 comes after the 3 us wait.
+
+Every figure in this note is from the schematic.

@@ -48,3 +48,5 @@ capacitor values (-20 C, 1.71 V) it is 60.1 degrees in the integrating
 loop and 59.9 degrees in reset, just under the 60 degrees of the
 specification. That case was run with a scratch copy of the
 testbench and is not part of the committed one.
+
+Every figure in this note is from the schematic.

@@ -45,3 +45,5 @@ testbench and an operating point of the same circuit, are given below.
 
 The pair V_SD of 0.20 V at ff_hot is still the smallest headroom in the
 amplifier and should be checked again once the layout is extracted.
+
+Every figure in this note is from the schematic.

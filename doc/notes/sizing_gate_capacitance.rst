@@ -21,3 +21,5 @@ source and drain are kept apart from it.
 The sweep drives the gate with a 1 MHz AC source at every V_GS point and
 takes C_gg from the imaginary part of the gate current. gm and gds come
 from the same AC runs, with the gate and then the drain driven.
+
+The figures are from device sweeps with the kit's models, made with the sweep deck of make tables.

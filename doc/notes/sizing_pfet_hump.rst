@@ -23,3 +23,5 @@ falls to 14.3 at 0.41 V and rises to a second peak of 15.4 at 0.64 V.
 A gm/ID target is taken at its crossing with the highest V_GS, which is on
 the strong-inversion side of the hump. A target above the peak, or below
 the value at V_GS = VDD, fails.
+
+The figures are from the make tables sweeps at tt and 27 C, with the kit's models.
