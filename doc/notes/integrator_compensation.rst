@@ -41,12 +41,11 @@ testbench gives the figures below with the specified ramp bus load.
      - 75.2 deg
      - 74.8 deg
 
-With the five coupling capacitors taken at their full 0.25 pF (preamp
-inputs held during auto-zero, 1.75 pF in all), the margin drops to 65
-degrees at tt and ff_hot. At the ss crossing with low resistor and
-capacitor values (-20 C, 1.71 V) it is 60.1 degrees in the integrating
-loop and 59.9 degrees in reset, just under the 60 degrees of the
-specification. That case was run with a scratch copy of the
-testbench and is not part of the committed one.
+The table came from the earlier testbench, which put 30 fF behind each
+coupling capacitor. With the coupling capacitors grounded at their far
+side, a scratch copy of it read 59.9 degrees in reset at the ss crossing
+with low resistor and capacitor values (-20 C, 1.71 V). That load is not
+the circuit's, and the testbench now drives the real channels, DAC and
+bus in every mode (note "Integrator loop: the load of the reset loop").
 
 Every figure in this note is from the schematic.
