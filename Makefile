@@ -4,13 +4,16 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/rowramp.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS     := build/gds/ramp_integrator.gds
 CORNER  ?= tt
 VDD     ?= 1.8
 T       ?= 27
 RTL     := rtl/rowramp_ctrl.sv rtl/trip_latch.sv rtl/rowramp_ctrl_cosim.sv
 COSIM   := build/cosim/rowramp_ctrl.so
 
-.PHONY: all cosim typ test signoff calib tables size layout drc lvs pex model datasheet clean
+.PHONY: all cosim typ test signoff calib crossings tables size layout drc lvs pex layout_png model datasheet clean
 
 all: cosim
 
@@ -41,9 +44,9 @@ build/python.stamp: requirements.txt
 typ: $(COSIM)
 	signoff sim $(CONFIG) typ --corner tt
 
-test: $(COSIM) build/python.stamp
+test: $(COSIM) $(GDS) build/python.stamp
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Start-up search record
@@ -63,6 +66,15 @@ calib: $(COSIM)
 	    --corner $(CALIB_CORNER) --vdd $(VDD) --temp $(T)
 
 # ----------------------------------------------------------------------------
+# Crossings record
+# ----------------------------------------------------------------------------
+# The short benches at the ends of the supply and temperature ranges that
+# are not corners of the configuration, about 15 minutes on 4 cores. Every
+# figure, and every run that failed, is appended to the record.
+crossings: $(COSIM)
+	$(PYTHON) -m rowramp.crossings --out build/crossings --record tests/cases/crossings_record.csv
+
+# ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
 # make size reads the tables of CORNER and T, which make tables must have
@@ -74,9 +86,31 @@ size:
 	$(PYTHON) -m rowramp.size --corner $(CORNER) --temp $(T)
 
 # ----------------------------------------------------------------------------
+# Drawn integrator core
+# ----------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS): layout/ramp_integrator.py spice/ramp_integrator.spice spice/ramp_ota.spice build/python.stamp
+	$(PYTHON) layout/ramp_integrator.py
+
+drc: $(GDS)
+	signoff run signoff/ramp_integrator.toml --only drc
+
+lvs: $(GDS)
+	signoff run signoff/ramp_integrator.toml --only lvs
+
+pex: $(GDS)
+	signoff run signoff/ramp_integrator.toml --only pex
+	signoff extract signoff/ramp_integrator.toml ramp_integrator
+
+# doc/ramp_integrator_layout.png is committed; this remakes it
+layout_png: $(GDS)
+	$(PYTHON_EXE) layout/plot_layout.py
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-layout drc lvs pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:
