@@ -16,7 +16,7 @@ ravdd avdd_s avdd 0.5
 vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 0.5
 vbotsrc vbot_s 0 {vbot_v}
-rbot vbot_s vbot 20
+rbot vbot_s vbot 100
 cbot vbot 0 10p
 
 * pattern inputs idle at the bottom of the span

@@ -21,17 +21,18 @@ ravdd   avdd_s avdd 0.5
 vdvdd   dvdd_s 0 {dvdd}
 rdvdd   dvdd_s dvdd 0.5
 vbotsrc vbot_s 0 {vbot_v}
-rbot    vbot_s vbot 20
+rbot    vbot_s vbot 100
 cbot    vbot 0 10p
 
 * held pattern at code centres; after the pattern conversion, while every
-* channel tracks its input again, vin0 goes above full scale and vin1 below
-* vbot
+* channel tracks its input again, vin0 goes above full scale, vin1 below
+* vbot and vin2 to the centre of code 126
 vin0 vin0_s 0 pwl(0 {vbot_v + 1.5*lsb} {settle + @OVER_NS@n} {vbot_v + 1.5*lsb}
 +                 {settle + @OVER_NS@n + 1n} {vbot_v + @OVER_V@})
 vin1 vin1_s 0 pwl(0 {vbot_v + 40.5*lsb} {settle + @OVER_NS@n} {vbot_v + 40.5*lsb}
 +                 {settle + @OVER_NS@n + 1n} {vbot_v + @UNDER_V@})
-vin2 vin2_s 0 {vbot_v + 85.5*lsb}
+vin2 vin2_s 0 pwl(0 {vbot_v + 85.5*lsb} {settle + @OVER_NS@n} {vbot_v + 85.5*lsb}
++                 {settle + @OVER_NS@n + 1n} {vbot_v + @TOP_V@})
 vin3 vin3_s 0 {vbot_v + 124.5*lsb}
 vcal vcal_s 0 {vbot_v + 0.7}
 rin0 vin0_s vin0 100
@@ -70,10 +71,13 @@ vti0   trim_in0 0 {@TRIM0@*dvdd}
 
 * code_sel steps from channel 3 down to 0 after the pattern conversion,
 * stays on channel 0 for the over-range conversion and then shows channel 1
-vcs1 code_sel1 0 pwl(0 {dvdd} {settle + 980n} {dvdd} {settle + 980.1n} 0)
+* and channel 2
+vcs1 code_sel1 0 pwl(0 {dvdd} {settle + 980n} {dvdd} {settle + 980.1n} 0
++                    {settle + @TOP_SELECT_NS@n} 0 {settle + @TOP_SELECT_NS@n + 0.1n} {dvdd})
 vcs0 code_sel0 0 pwl(0 {dvdd} {settle + 965n} {dvdd} {settle + 965.1n} 0 {settle + 980n} 0
 +                    {settle + 980.1n} {dvdd} {settle + 995n} {dvdd} {settle + 995.1n} 0
-+                    {settle + @UNDER_SELECT_NS@n} 0 {settle + @UNDER_SELECT_NS@n + 0.1n} {dvdd})
++                    {settle + @UNDER_SELECT_NS@n} 0 {settle + @UNDER_SELECT_NS@n + 0.1n} {dvdd}
++                    {settle + @TOP_SELECT_NS@n} {dvdd} {settle + @TOP_SELECT_NS@n + 0.1n} 0)
 
 * ----------------------------------------------------------------------------
 * Macro
@@ -93,13 +97,13 @@ set num_threads=1
 set wr_singlescale
 save v(steer) v(cal_done) v(cal6) v(cal5) v(cal4) v(cal3) v(cal2) v(cal1) v(cal0)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(ramp) v(trip0) v(trip1) v(trip2) v(trip3) v(trip4)
++ v(ramp) v(trip0) v(trip1) v(trip2) v(trip3) v(trip4) v(sel)
 * The 250 ps step limit moved the trip count values by at most 0.01 LSB
 * against 50 ps (ss_cold, trim 92) and runs two to four times faster.
 tran 50p @STOP_NS@n 0 250p
 wrdata @DATA@ v(steer) v(cal_done) v(cal6) v(cal5) v(cal4) v(cal3) v(cal2) v(cal1) v(cal0)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(ramp) v(trip0) v(trip1) v(trip2) v(trip3) v(trip4)
++ v(ramp) v(trip0) v(trip1) v(trip2) v(trip3) v(trip4) v(sel)
 echo "circuit_run_done = 1"
 quit 0
 .endc

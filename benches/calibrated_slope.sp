@@ -23,7 +23,7 @@ ravdd   avdd_s avdd 0.5
 vdvdd   dvdd_s 0 {dvdd}
 rdvdd   dvdd_s dvdd 0.5
 vbotsrc vbot_s 0 {vbot_v}
-rbot    vbot_s vbot 20
+rbot    vbot_s vbot 100
 cbot    vbot 0 10p
 
 * pattern of the whole-circuit run, so the ramp carries the same kickback

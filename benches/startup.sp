@@ -14,7 +14,9 @@ vsup    supply  0  pwl(0 0 1u {vdd})
 rsup    supply  avdd  10
 vdsup   dsupply 0  pwl(0 0 1u {dvdd})
 rdsup   dsupply dvdd  10
-vbot    vbot    0  0.45
+vbotsrc vbot_s  0  0.45
+rbot    vbot_s  vbot  100
+cbot    vbot    0  10p
 
 * ----------------------------------------------------------------------------
 * Reference and its loads

@@ -18,7 +18,7 @@ ravdd avdd_s avdd 0.5
 vdvdd dvdd_s 0 {dvdd}
 rdvdd dvdd_s dvdd 0.5
 vbotsrc vbot_s 0 {vbot_v}
-rbot vbot_s vbot 20
+rbot vbot_s vbot 100
 cbot vbot 0 10p
 
 * held pattern at code centres, through the sample-and-hold output resistance
@@ -66,6 +66,7 @@ xctrl dvdd 0 clk rst_n start trim_load
 set num_threads=1
 save v(busy) v(cal_done) v(dvdd) v(avdd) i(vavdd) v(cal6) v(cal5) v(cal4) v(cal3) v(cal2) v(cal1) v(cal0)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(steer) v(ramp)
++ v(trip0) v(trip1) v(trip2) v(trip3)
 tran 50p 1200n
 
 * conversion window of the pattern
@@ -118,6 +119,39 @@ let worst = vecmax(errors)
 if err_cal > worst
   let worst = err_cal
 end
+* Effective inputs from the trip times of the pattern conversion. The count
+* enters code n at (2 + n) half-periods after the clock edge that raised
+* steer, which lies 50 ps before steer crosses half supply, and a trip
+* reaches the latch 20 ps after it crosses the bridge threshold.
+meas tran t_steer when v(steer)=0.9 rise=1 td=680n
+let t_arm = t_steer - 50p
+let th_trip = 0.6*v_d
+meas tran t_trip0 when v(trip0)=$&th_trip rise=1 td=$&t_arm
+meas tran t_trip1 when v(trip1)=$&th_trip rise=1 td=$&t_arm
+meas tran t_trip2 when v(trip2)=$&th_trip rise=1 td=$&t_arm
+meas tran t_trip3 when v(trip3)=$&th_trip rise=1 td=$&t_arm
+let effective = vector(4)
+let effective[0] = (t_trip0 + 20p - t_arm)/2.5n - 2
+let effective[1] = (t_trip1 + 20p - t_arm)/2.5n - 2
+let effective[2] = (t_trip2 + 20p - t_arm)/2.5n - 2
+let effective[3] = (t_trip3 + 20p - t_arm)/2.5n - 2
+let inputs = expected + 0.5
+let input_mean = mean(inputs)
+let effective_mean = mean(effective)
+let gain = mean((inputs - input_mean)*(effective - effective_mean))/mean((inputs - input_mean)^2)
+let offset_lsb = effective_mean - gain*input_mean
+let gain_error_pct = (gain - 1)*100
+let e0 = effective[0]
+let e1 = effective[1]
+let e2 = effective[2]
+let e3 = effective[3]
+echo "effective_ch0 = $&e0"
+echo "effective_ch1 = $&e1"
+echo "effective_ch2 = $&e2"
+echo "effective_ch3 = $&e3"
+echo "offset_lsb = $&offset_lsb"
+echo "gain_error_pct = $&gain_error_pct"
+
 let power = -i_avg * v_a * 1e3
 let conv_ns = (t_end - t_start) * 1e9
 let ch0 = codes[0]

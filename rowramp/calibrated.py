@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowramp.codes import BITS, COUNT_DELAY, HALF_PERIOD, code_from_volts
+from rowramp.codes import BITS, COUNT_DELAY, HALF_PERIOD, LSB, code_from_volts
 from rowramp.ngspice import SimulationError, read_waveforms, run_batch, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,22 +29,31 @@ MSB_TRIAL     = 1 << (BITS - 1)
 COSIM_DELAY   = 10e-12
 BRIDGE_DELAY  = 20e-12
 BRIDGE_HIGH   = 0.6
+BRIDGE_LOW    = 0.4
+
+# The steering edge crosses half supply 40 ps into the bridge's 80 ps edge,
+# so the clock edge that starts the count lies this far before it.
+STEER_LAG     = COSIM_DELAY + 40e-12
 
 # ----------------------------------------------------------------------------
 # Bench constants
 # ----------------------------------------------------------------------------
 PATTERN       = (1, 40, 85, 124)
+PATTERN_INPUT = tuple(code + 0.5 for code in PATTERN)
+TOP_INPUT     = 126.5
 OVER_RANGE_V  = 0.825
 SLOPE_STEER   = 35e-9
 SLOPE_STOP    = SLOPE_STEER + 325e-9
 SLOPE_RISE    = (0.05, 0.65)
 BRACKET       = 8
 SETTLE        = 200e-9
-CIRCUIT_STOP  = SETTLE + 1400e-9
+CIRCUIT_STOP  = SETTLE + 1415e-9
 OVER_STEP     = 925e-9
 UNDER_RANGE_V = -0.025
 UNDER_SELECT  = 1385e-9
 UNDER_READ    = SETTLE + 1395e-9
+TOP_SELECT    = 1400e-9
+TOP_READ      = SETTLE + 1410e-9
 REFERENCE_LAG = 5e-9
 PATTERN_READS = tuple(SETTLE + when for when in (1010e-9, 990e-9, 975e-9, 960e-9))
 
@@ -300,6 +309,10 @@ def slope_run(folder, trim, cells, supply):
 STEER, CAL_DONE = 1, 2
 CAL_BITS  = slice(3, 10)
 CODE_BITS = slice(10, 17)
+RAMP      = 17
+TRIPS     = slice(18, 23)
+SELECT    = 23
+CIRCUIT_COLUMNS = 24
 
 
 def code_at(columns, bits, when, supply):
@@ -329,6 +342,55 @@ def first_code_time(times, bit_columns, supply, code, after):
     return float(arrival)
 
 
+def effective_input(times, trip, steer, supply):
+    """Input in LSB at which a channel tripped, from its trip time.
+
+    Code n is entered count_delay + n half-periods after the clock edge
+    that raised steer, so a trip there is an effective input of exactly n.
+    A channel already high at the steering edge, or one that never trips,
+    raises.
+    """
+    if value_at(times, trip, steer) > BRIDGE_LOW * supply:
+        raise DesignError(f"a channel is high at the steering edge ({steer * 1e9:.1f} ns)")
+    tripped = crossing(times, trip, BRIDGE_HIGH * supply, after=steer)
+    if tripped is None:
+        raise DesignError(f"a channel never trips after the steering edge at {steer * 1e9:.1f} ns")
+    delay = tripped + BRIDGE_DELAY - (steer - STEER_LAG)
+    return delay / HALF_PERIOD - COUNT_DELAY
+
+
+def transfer_line(inputs, effective):
+    """Gain error in % and offset in LSB of effective = (1 + gain) input + offset."""
+    inputs = np.asarray(inputs, dtype=float)
+    effective = np.asarray(effective, dtype=float)
+    if inputs.shape != effective.shape or inputs.size < 2 or np.ptp(inputs) == 0:
+        raise ValueError("the transfer line needs two or more distinct inputs, paired")
+    gain, offset = np.polyfit(inputs, effective, 1)
+    return float((gain - 1) * 100), float(offset)
+
+
+def select_margin(times, trips, select, steer, supply):
+    """Time from the last spurious trip after the select edge to the arming edge.
+
+    sel rises two cycles before steer, and the step on node P can pulse a
+    channel near the bottom of the span. The latches arm on the clock edge
+    that raises steer, and a trip still high there reads 0. With no pulse
+    the margin is the whole time from the select edge.
+    """
+    arming = steer - STEER_LAG
+    selected = crossing(times, select, supply / 2, after=steer - 20e-9)
+    if selected is None or selected >= steer:
+        raise SimulationError(f"no select edge in the 20 ns before the steering edge at {steer * 1e9:.1f} ns")
+    last = selected
+    times = np.asarray(times, dtype=float)
+    window = (times >= selected) & (times <= arming)
+    for trip in trips:
+        high = np.asarray(trip, dtype=float)[window] > BRIDGE_LOW * supply
+        if high.any():
+            last = max(last, float(times[window][np.nonzero(high)[0][-1]]))
+    return arming - last
+
+
 def circuit_figures(columns, supply):
     """Codes and full-scale time of the reference, pattern and over-range runs."""
     times = columns[0]
@@ -356,6 +418,12 @@ def circuit_figures(columns, supply):
             raise ValueError(f"read at {when * 1e9:.0f} ns is outside the pattern codes' window")
         codes.append(code_at(columns, CODE_BITS, when, supply))
 
+    # transfer from the trip times of the pattern conversion
+    trips = columns[TRIPS]
+    effective = [effective_input(times, trip, steers[1], supply) for trip in trips[:len(PATTERN)]]
+    gain_error, offset = transfer_line(PATTERN_INPUT, effective)
+    margin = select_margin(times, trips, columns[SELECT], steers[1], supply)
+
     # Full-scale time. The latch of a channel that never trips reads 127
     # from arming on, and that code is final once the count enters 127 at
     # (count_delay + 127) half-periods. The controller registers the
@@ -366,17 +434,28 @@ def circuit_figures(columns, supply):
     shown = first_code_time(times, columns[CODE_BITS], supply, TOP_CODE, after=over_end - 20e-9)
     if shown is None:
         before = code_at(columns, CODE_BITS, over_end - 20e-9, supply)
-        final = code_at(columns, CODE_BITS, times[-1], supply)
+        final = code_at(columns, CODE_BITS, UNDER_READ, supply)
         raise DesignError(f"the over-range channel (channel 0) reads {before} before and {final} "
                           f"after its ramp end, so the change to {TOP_CODE} was not seen")
+
+    # Channel 2 sits at code 126.5 in the over-range conversion, so the ramp
+    # must carry it across the top of the span. Its latch holds the count
+    # from its trip on, and full scale is the later of that and the
+    # register showing 127 for channel 0.
+    top_trip = crossing(times, trips[2], BRIDGE_HIGH * supply, after=steers[2])
+    if top_trip is None or top_trip > over_end + 10e-9:
+        raise DesignError(f"channel 2 at code {TOP_INPUT} does not trip in the over-range ramp")
+    top_code = code_at(columns, CODE_BITS, TOP_READ, supply)
+    fullscale = max(shown, top_trip + BRIDGE_DELAY) - steers[2]
 
     # channel 1 sits below vbot in the over-range conversion and trips
     # before the count starts
     under = code_at(columns, CODE_BITS, UNDER_READ, supply)
     if under != 0:
         raise DesignError(f"channel 1 below vbot reads {under}, not 0")
-    return {"reference": reference, "codes": codes, "fullscale": shown - steers[2],
-            "under": under, "steers": steers}
+    return {"reference": reference, "codes": codes, "fullscale": fullscale, "top": top_code,
+            "under": under, "steers": steers, "effective": effective, "gain_error": gain_error,
+            "offset": offset, "select_margin": margin}
 
 
 def circuit_run(folder, trim, cells, supply):
@@ -387,10 +466,11 @@ def circuit_run(folder, trim, cells, supply):
     fields = dict(cells, STOP_NS=f"{CIRCUIT_STOP * 1e9:g}", SETTLE_NS=f"{SETTLE * 1e9:g}",
                   OVER_NS=f"{OVER_STEP * 1e9:g}",
                   OVER_V=f"{OVER_RANGE_V:g}", UNDER_V=f"{UNDER_RANGE_V:g}",
-                  UNDER_SELECT_NS=f"{UNDER_SELECT * 1e9:g}", DATA="circuit.dat",
+                  UNDER_SELECT_NS=f"{UNDER_SELECT * 1e9:g}", TOP_SELECT_NS=f"{TOP_SELECT * 1e9:g}",
+                  TOP_V=f"{TOP_INPUT * LSB:g}", DATA="circuit.dat",
                   **trim_fields(trim))
     seconds = run_ngspice(folder, fill(template, fields), "circuit_run_done")
-    columns = read_run(folder / "circuit.dat", 23, CIRCUIT_STOP)
+    columns = read_run(folder / "circuit.dat", CIRCUIT_COLUMNS, CIRCUIT_STOP)
     return circuit_figures(columns, supply), seconds
 
 
@@ -454,9 +534,17 @@ def main():
     result, seconds = circuit_run(folder / "circuit", trim, cells, supply)
     codes = result["codes"]
     errors = [abs(code - want) for code, want in zip(codes, PATTERN)]
+    top_error = abs(result["top"] - math.floor(TOP_INPUT))
     print("pattern codes: " + ", ".join(str(code) for code in codes)
-          + f"; reference code {result['reference']}; circuit run {seconds:.0f} s")
-    print(f"channel_error_lsb = {max(errors)}")
+          + f"; reference code {result['reference']}; code {result['top']} at {TOP_INPUT} LSB"
+          + f"; circuit run {seconds:.0f} s")
+    print("effective inputs from trip times: "
+          + ", ".join(f"{value:.2f}" for value in result["effective"]) + " LSB")
+    print(f"channel_error_lsb = {max(errors + [top_error])}")
+    print(f"top_error_lsb = {top_error}")
+    print(f"offset_lsb = {result['offset']:.3f}")
+    print(f"gain_error_pct = {result['gain_error']:.3f}")
+    print(f"select_margin_ns = {result['select_margin'] * 1e9:.2f}")
     print(f"error_low_lsb = {errors[0]}")
     print(f"error_high_lsb = {errors[3]}")
     print(f"reference_error_lsb = {abs(result['reference'] - TARGET_CODE)}")

@@ -6,6 +6,7 @@ from rowramp.ngspice import SimulationError
 BITS        = 7
 HALF_PERIOD = 2.5e-9     # one code, a clock edge at 200 MHz
 COUNT_DELAY = 2          # default count start, in half-periods after steer
+LSB         = 0.00625    # 0.8 V span over 128 codes
 
 
 def binary_to_gray(value):

@@ -4,9 +4,11 @@
 import numpy as np
 import pytest
 
-from rowramp.calibrated import (SETTLE, DesignError, SlopeModel, bracket_codes, check_faster,
-                                circuit_figures, crossing, fill, latched_code, ramp_slope, read_run,
-                                run_ngspice, search_trim, slope_figures)
+from rowramp.calibrated import (BRIDGE_DELAY, PATTERN_INPUT, SETTLE, STEER_LAG, DesignError,
+                                SlopeModel, bracket_codes, check_faster, circuit_figures, crossing,
+                                fill, latched_code, ramp_slope, read_run, run_ngspice, search_trim,
+                                slope_figures, transfer_line)
+from rowramp.codes import COUNT_DELAY, HALF_PERIOD
 from rowramp.ngspice import SimulationError
 
 NOMINAL = 2.5e6 / 146
@@ -154,26 +156,97 @@ def bus(times, changes, supply=1.8):
     return [np.where((codes >> (6 - bit)) & 1, supply, 0.0) for bit in range(7)]
 
 
-def circuit_columns(over_code=127, pattern=(1, 40, 85, 124), under_code=0):
-    times = np.arange(0, SETTLE + 1400e-9, 0.1e-9)
+STEERS = (132.5e-9, 592.5e-9, 1052.5e-9)
+
+
+def trip_column(times, steer, effective):
+    """A trip that rises 0.1 ns after the time of an effective input in LSB."""
+    arming = steer - STEER_LAG
+    rise = arming + (COUNT_DELAY + effective) * HALF_PERIOD - BRIDGE_DELAY
+    return np.where(times >= rise - 0.05e-9, 1.8, 0.0)
+
+
+def circuit_columns(over_code=127, pattern=(1, 40, 85, 124), under_code=0, top_code=126,
+                    effective=PATTERN_INPUT, top_effective=126.5, pulses=()):
+    times = np.arange(0, SETTLE + 1415e-9, 0.05e-9)
     steer = np.zeros_like(times)
-    for start in (132.5e-9, 592.5e-9, 1052.5e-9):
+    select = np.zeros_like(times)
+    for start in STEERS:
         steer[(times >= SETTLE + start) & (times < SETTLE + start + 325e-9)] = 1.8
+        select[(times >= SETTLE + start - 10e-9) & (times < SETTLE + start + 325e-9)] = 1.8
     cal_done = np.where(times >= SETTLE + 457.6e-9, 1.8, 0.0)
     cal = bus(times, [(SETTLE + 457.6e-9, 112)])
-    # code_sel shows channel 3, 2, 1, then 0, as in the deck
+    # code_sel shows channel 3, 2, 1, then 0, as in the deck, and after the
+    # over-range conversion channel 1 and then channel 2
     changes = [(917.6e-9, pattern[3]), (965e-9, pattern[2]), (980e-9, pattern[1]),
-               (995e-9, pattern[0]), (1377.6e-9, over_code), (1385.1e-9, under_code)]
+               (995e-9, pattern[0]), (1377.6e-9, over_code), (1385.1e-9, under_code),
+               (1400.1e-9, top_code)]
     code = bus(times, [(SETTLE + when, code) for when, code in changes])
-    rest = [np.zeros_like(times)] * 6
-    return np.array([times, steer, cal_done, *cal, *code, *rest])
+    pattern_steer = SETTLE + STEERS[1]
+    over_steer = SETTLE + STEERS[2]
+    trips = []
+    for channel in range(5):
+        trip = np.zeros_like(times)
+        if channel < 4:
+            live = (times >= pattern_steer) & (times < pattern_steer + 330e-9)
+            trip = np.where(live, trip_column(times, pattern_steer, effective[channel]), 0.0)
+        if channel == 2 and top_effective is not None:
+            live = (times >= over_steer) & (times < over_steer + 330e-9)
+            trip = np.maximum(trip, np.where(live, trip_column(times, over_steer, top_effective), 0.0))
+        for pulsed, start, stop in pulses:
+            if pulsed == channel:
+                trip[(times >= pattern_steer - start) & (times < pattern_steer - stop)] = 1.8
+        trips.append(trip)
+    ramp = np.zeros_like(times)
+    return np.array([times, steer, cal_done, *cal, *code, ramp, *trips, select])
 
 
 def test_circuit_figures_known_answer():
     result = circuit_figures(circuit_columns(), 1.8)
     assert result["reference"] == 112
     assert result["codes"] == [1, 40, 85, 124]
+    assert result["top"] == 126
     assert result["fullscale"] == pytest.approx(325.1e-9, abs=0.1e-9)
+    assert result["effective"] == pytest.approx(list(PATTERN_INPUT), abs=0.03)
+    assert result["gain_error"] == pytest.approx(0.0, abs=0.03)
+    assert result["offset"] == pytest.approx(0.0, abs=0.03)
+    assert result["select_margin"] == pytest.approx(10e-9 - STEER_LAG, abs=0.1e-9)
+
+
+def test_circuit_figures_gain_and_offset_from_trip_times():
+    # 1% fast gain and 0.4 LSB early
+    effective = [1.01 * value - 0.4 for value in PATTERN_INPUT]
+    result = circuit_figures(circuit_columns(effective=effective), 1.8)
+    assert result["gain_error"] == pytest.approx(1.0, abs=0.03)
+    assert result["offset"] == pytest.approx(-0.4, abs=0.03)
+
+
+def test_full_scale_is_the_later_of_trip_and_register():
+    # the top channel trips at 128.6 LSB, after the register shows 127
+    result = circuit_figures(circuit_columns(top_effective=128.6), 1.8)
+    assert result["fullscale"] == pytest.approx((COUNT_DELAY + 128.6) * HALF_PERIOD - STEER_LAG, abs=0.1e-9)
+    with pytest.raises(DesignError):
+        circuit_figures(circuit_columns(top_effective=None), 1.8)
+
+
+def test_select_margin_takes_the_latest_pulse_in_either_order():
+    # channel 0 pulses until 3 ns before the steering edge, channel 3 until 6 ns
+    for pulses in (((0, 8e-9, 3e-9), (3, 9e-9, 6e-9)), ((3, 8e-9, 3e-9), (0, 9e-9, 6e-9))):
+        result = circuit_figures(circuit_columns(pulses=pulses), 1.8)
+        assert result["select_margin"] == pytest.approx(3e-9 - STEER_LAG, abs=0.1e-9)
+
+
+def test_a_channel_high_at_the_steering_edge_fails():
+    with pytest.raises(DesignError):
+        circuit_figures(circuit_columns(pulses=((1, 8e-9, -1e-9),)), 1.8)
+
+
+def test_transfer_line_known_answer_and_bad_input():
+    assert transfer_line([1, 3], [2.0, 4.4]) == pytest.approx((20.0, 0.8))
+    with pytest.raises(ValueError):
+        transfer_line([1, 2, 3], [1, 2])
+    with pytest.raises(ValueError):
+        transfer_line([2, 2], [1, 3])
 
 
 def test_circuit_figures_need_the_top_code():
