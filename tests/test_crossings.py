@@ -1,0 +1,35 @@
+# ============================================================================
+# test_crossings.py: crossing record lines
+# ============================================================================
+import datetime
+
+from rowramp.crossings import CROSSINGS, failure_line, figures_of, record_rows
+
+WHEN = datetime.datetime(2026, 1, 2, 3, 4, 5, tzinfo=datetime.timezone.utc)
+
+
+def test_figures_in_order_last_wins():
+    text = "pm_reset_deg = 80.1\nnoise\nphase_margin_deg = 70.5\npm_reset_deg = 81.2\n"
+    assert figures_of(text) == {"pm_reset_deg": 81.2, "phase_margin_deg": 70.5}
+
+
+def test_garbled_and_empty_output_give_no_figures():
+    assert figures_of("settle_us = nan-ish\n") == {}
+    assert figures_of("") == {}
+
+
+def test_failure_line_is_the_last_reason():
+    text = "ngspice starting\nError: timestep too small\nmore output\nquit\n"
+    assert failure_line(text) == "Error: timestep too small"
+    assert failure_line("") == "no output"
+
+
+def test_record_rows_carry_the_crossing_and_settings():
+    results = [("tt_hot", "tt", "temp=85", [("ota_loop", "phase_margin_deg", "71.2", "row met", "log")])]
+    rows = list(record_rows(results, WHEN))
+    assert rows == [["2026-01-02T03:04:05Z", "tt_hot", "tt", "temp=85", "ota_loop",
+                     "phase_margin_deg", "71.2", "row met", "log"]]
+
+
+def test_every_crossing_names_a_locked_corner():
+    assert {corner for corner, _ in CROSSINGS.values()} <= {"tt", "ss_cold", "ff_hot"}
