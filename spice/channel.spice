@@ -11,11 +11,14 @@
 * ----------------------------------------------------------------------------
 * Sample gates and storage
 * ----------------------------------------------------------------------------
-* lvt gates, because standard ones leave a dead band near 0.9 V
-xsn_s  vin  samp   store avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ tau about 2 ns on 1 pF, 80 ns to track
-xsp_s  vin  samp_b store avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ lvt pfet minimum length, opposite charge
-xsn_d  vbot samp   dummy avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ copy of the signal gate
-xsp_d  vbot samp_b dummy avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ copy of the signal gate
+* lvt gates, because standard ones leave a dead band near 0.9 V. Both gates
+* are weakest near 0.95 V at ss_cold and near 1.15 V at tt, where tau on C_s
+* peaks at 6.8 ns and 3.3 ns. Width 1 gave 19 ns at ss_cold and left 4.4 mV
+* of a step unsettled after the 75 ns sample phase.
+xsn_s  vin  samp   store avss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ under 5 uV left of any step at ss_cold
+xsp_s  vin  samp_b store avdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ lvt pfet minimum length, opposite charge
+xsn_d  vbot samp   dummy avss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ copy of the signal gate
+xsp_d  vbot samp_b dummy avdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ copy of the signal gate
 
 xc_s   store avss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21                                             $ C_s 1 pF
 xc_d   dummy avss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21                                             $ C_d 1 pF
