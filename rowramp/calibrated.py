@@ -52,6 +52,7 @@ OVER_STEP     = 925e-9
 UNDER_RANGE_V = -0.025
 UNDER_SELECT  = 1385e-9
 UNDER_READ    = SETTLE + 1395e-9
+OVER_READ     = SETTLE + UNDER_SELECT - 1e-9
 TOP_SELECT    = 1400e-9
 TOP_READ      = SETTLE + 1410e-9
 REFERENCE_LAG = 5e-9
@@ -215,6 +216,28 @@ def bracket_codes(estimate, centre=MSB_TRIAL, width=BRACKET):
     low = int(round(min(max(estimate, width), TOP_CODE - width))) - width
     codes = [low, low + 2 * width]
     return [code + 1 if code == centre else code for code in codes]
+
+
+def find_trim(characterise, parallel=None):
+    """Trim of the controller's search on a characterised slope model.
+
+    characterise(trim) gives (slope, delay) of one short run. The codes are
+    the MSB trial, two codes bracketing the first estimate, and one more
+    while the search ends outside them, up to five in all. parallel(call,
+    trims), if given, runs the two bracketing codes together.
+    """
+    parallel = parallel or (lambda call, trims: [call(trim) for trim in trims])
+    runs = {MSB_TRIAL: characterise(MSB_TRIAL)}
+    bracket = bracket_codes(first_estimate(MSB_TRIAL, *runs[MSB_TRIAL]))
+    runs.update(zip(bracket, parallel(characterise, bracket)))
+
+    while True:
+        codes = sorted(runs)
+        model = SlopeModel(codes, [runs[code][0] for code in codes], [runs[code][1] for code in codes])
+        trim, trials = search_trim(model.code)
+        if codes[0] <= trim <= codes[-1] or trim in runs or len(runs) > 4:
+            return trim, trials, runs, model
+        runs[trim] = characterise(trim)
 
 
 # ----------------------------------------------------------------------------
@@ -434,7 +457,7 @@ def circuit_figures(columns, supply):
     shown = first_code_time(times, columns[CODE_BITS], supply, TOP_CODE, after=over_end - 20e-9)
     if shown is None:
         before = code_at(columns, CODE_BITS, over_end - 20e-9, supply)
-        final = code_at(columns, CODE_BITS, UNDER_READ, supply)
+        final = code_at(columns, CODE_BITS, OVER_READ, supply)
         raise DesignError(f"the over-range channel (channel 0) reads {before} before and {final} "
                           f"after its ramp end, so the change to {TOP_CODE} was not seen")
 
@@ -495,28 +518,15 @@ def main():
              "ROOT": ROOT}
     corner = os.environ["SIGNOFF_CORNER"]
 
-    # slope characterisation
-    runs = {}
-
+    # slope characterisation and search
     def characterise(trim):
         slope, delay, seconds = slope_run(folder / f"slope_{trim:03d}", trim, cells, supply)
-        runs[trim] = (slope, delay)
         shown = "no trip" if delay is None else f"trip {delay * 1e9:.2f} ns"
         print(f"slope run, trim {trim:3d}: {slope * 1e-6:.4f} V/us, {shown}, {seconds:.0f} s", flush=True)
+        return slope, delay
 
-    characterise(MSB_TRIAL)
-    estimate = first_estimate(MSB_TRIAL, *runs[MSB_TRIAL])
-    for trim in bracket_codes(estimate):
-        characterise(trim)
-
-    # search, once more if it ends outside the characterised codes
-    while True:
-        codes = sorted(runs)
-        model = SlopeModel(codes, [runs[code][0] for code in codes], [runs[code][1] for code in codes])
-        trim, trials = search_trim(model.code)
-        if codes[0] <= trim <= codes[-1] or trim in runs or len(runs) > 4:
-            break
-        characterise(trim)
+    trim, trials, runs, model = find_trim(characterise)
+    codes = sorted(runs)
 
     print(f"model: lag {model.lag * 1e9:.2f} ns, rise {model.rise * 1e3:.1f} mV, "
           f"{model.per_code * 1e-3:.3f} mV/us a trim step")

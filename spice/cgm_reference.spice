@@ -13,17 +13,25 @@
 * ----------------------------------------------------------------------------
 * Both NMOS sit near weak inversion (gm/ID about 22), so the current leans
 * towards n VT ln(4) / R and its process spread stays near that of R.
+* The drains of xn2 and xp1 are cascoded. Uncascoded, xn2 saw every change
+* of avdd on its drain, and its drain conductance against the 45 mV across
+* xr1 moved the ramp current by 12.5%/V.
 
 * size: gm/ID 21.9562, 10 uA
-xn1   vn  vn  avss  avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ gm/ID 22 at 10 uA, L 0.5 for DIBL match with xn2
-xn2a  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ K = 4, one of four equal devices
-xn2b  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xn2c  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xn2d  vp  vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xr1   ns  avss avss       sky130_fd_pr__res_high_po w=1 l=13.7                                  $ 4.8 kohm, sets 10 uA at tt
+xn1   vn  vn  avss  avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ gm/ID 22 at 10 uA, L 0.5 sets the vn level that xsense needs
+xn2a  n2d vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ K = 4, one of four equal devices
+xn2b  n2d vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xn2c  n2d vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xn2d  n2d vn  ns    avss  sky130_fd_pr__nfet_01v8  w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xr1   ns  avss avss       sky130_fd_pr__res_high_po w=1 l=12.6                                  $ 4.4 kohm, sets 10 uA at tt with xn2 at 0.19 V of V_DS
 * size: gm/ID 7.114, 10 uA
-xp1   vn  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ gm/ID 7, strong inversion for mirror match
-xp2   vp  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ L 2 keeps the supply error near 1%
+xp1   p1d vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ gm/ID 7, strong inversion for mirror match
+xp2   vp  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* cascodes
+xcn   vp  vnc n2d   avss  sky130_fd_pr__nfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ weak inversion, holds n2d near 0.23 V, L 4 for gain
+xrc   vnc vn  avss        sky130_fd_pr__res_high_po w=1 l=41                                    $ 14 kohm, lifts vnc 0.13 V above vn
+xcp   vnc vp  p1d   avdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6    $ lvt, so that vp leaves xp1 0.4 V of V_SD
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -44,7 +52,8 @@ xkick vp   st   avss avss  sky130_fd_pr__nfet_01v8  w=0.42 l=1 ad=0.12 as=0.12 p
 * Bias outputs
 * ----------------------------------------------------------------------------
 * Not cascoded. At ss and -20 C the mirror needs 0.35 V of V_SD out of the
-* 0.8 V left above a 0.9 V receiver, too little for a second device.
+* 0.8 V left above a 0.9 V receiver, too little for a second device. These
+* lines move by 1.4%/V with avdd, which the ramp slope does not follow.
 
 xpo0  ibias_ota   vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ copies of xp2
 xpo1  ibias_cmp0  vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -59,7 +68,7 @@ xpo5  ibias_cmp4  vp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 p
 * xvgs runs deep in weak inversion so that its V_GS falls by about 1 mV/K.
 * The follower is lvt so that it keeps its headroom at ss and 1.71 V.
 
-xpb   vx   vp   avdd avdd  sky130_fd_pr__pfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the core current
+xpb   vx   vp   avdd avdd  sky130_fd_pr__pfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a quarter of the core current, L 4 for supply rejection
 xvgs  vx   vr   avss avss  sky130_fd_pr__nfet_01v8     w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ gm/ID 24 at 2.5 uA
 xfol  pc   vx   vr   avss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6    $ gm/ID 20, low V_GS
 xr2   vr   avss avss       sky130_fd_pr__res_high_po   w=0.35 l=200                             $ 0.49 V / 2.5 uA
@@ -69,9 +78,12 @@ xpc   pc   pc   avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 p
 * Ramp branch, PTAT plus CTAT
 * ----------------------------------------------------------------------------
 * Equal parts of each keep iref_ramp within 1% from -20 to 85 C. The width
-* sets 5.9 uA, that is 192 units of the trim DAC at 30.8 nA.
+* sets 5.9 uA, that is 192 units of the trim DAC at 30.8 nA. The shared
+* cascode takes its gate from vp, so the two mirrors keep a V_SD of
+* V_SG(xp2) - V_SG(xcr), about 0.4 V at every supply.
 
-xpr1  iref_ramp vp avdd avdd sky130_fd_pr__pfet_01v8     w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xpr2  iref_ramp pc avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xpr1  prd       vp  avdd avdd sky130_fd_pr__pfet_01v8     w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xpr2  prd       pc  avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=2 ad=0.65 as=0.65 pd=4.98 ps=4.98 $ 2.25, as the CTAT part lost 7% to the lower V_SD
+xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ lvt, L 4 for gain
 
 .ends cgm_reference
