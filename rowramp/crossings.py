@@ -28,7 +28,7 @@ CROSSINGS = {
     "tt_cold":           ("tt",      ("temp=-20",)),
     "tt_hot":            ("tt",      ("temp=85",)),
 }
-BENCHES = ("startup", "ota_loop", "dac", "calibrated")
+BENCHES = ("startup", "ota_loop", "sample_settle", "calibrated")
 
 
 def figures_of(text):
