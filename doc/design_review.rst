@@ -150,3 +150,89 @@ Each was checked by the shortest simulation that shows it.
      - controller simulation in Icarus (loaded code, conversion and second
        load, half on at every steering edge); the self-checking logic bench
        is not built yet and is listed as pending
+
+3 Review of the first landing
+-----------------------------
+
+The landed netlists, benches and controller were read again, the typ
+waveforms were read at tt and at 1.71 V, and the short benches and the
+calibrated bench were run at eight crossings. Seven faults were found.
+Each entry gives the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - The loop bench loaded both loops with 30 fF behind each coupling
+       capacitor and an ideal sink on the summing node. With the coupling
+       capacitors grounded at their far side the reset loop read 64.6
+       degrees at tt and 59.7 degrees at ss, low R and C, -20 C, 1.71 V.
+     - The bench drives the real channels, DAC, reference and bus wire in
+       four switch states (reset, hold, ramp, top of ramp). In reset the
+       far side of C_c+ reaches the bias line through about 20 kOhm, not
+       ground. Every mode holds at least 79 degrees, so the
+       compensation and the reset switch stay.
+     - ota_phase_margin at the five corners in both configurations (the
+       drawn core's own row on its extraction); make crossings record
+   * - V2
+     - serious
+     - With trim 51 found at 1.8 V, the ramp ran 1.17% slow at 1.71 V
+       (13%/V): the pattern read up to 1.7 LSB high and typ printed 2
+       LSB.
+     - The beta multiplier's K side, its PMOS and the ramp mirrors are
+       cascoded, which takes the slope from 12.5 to 0.28%/V at tt. The
+       supply testbench then showed the top codes tripping early at ff,
+       85 C, 1.71 V, from the lvt reset pfets of the preamp inputs
+       leaking. Those two pfets are standard-Vt.
+     - project row supply_drift (trim found at 1.8 V, conversion at 1.71
+       and 1.89 V) at the five corners
+   * - V3
+     - moderate
+     - Codes were judged at code centres only. From trip times the
+       transfer at tt is 1.0044 x - 0.37 LSB, so inputs at a code edge
+       read one code low.
+     - typ and calibrated print offset_lsb and gain_error_pct, a line
+       fitted to the effective inputs that the trip times give for the
+       four pattern channels. The offset (about -0.3 LSB) is left as it
+       is, inside the error budget.
+     - typ at tt, calibrated at the five corners
+   * - V4
+     - moderate
+     - The select step of +18 mV on the bus pulsed trip0 (input 1.5 LSB)
+       until 7.2 ns before the latches arm at tt.
+     - calibrated prints select_margin_ns, the time from the last trip
+       pulse after the select edge to the arming clock edge (10 ns with
+       no pulse). It stays above one clock cycle at every corner, so the
+       select timing stays.
+     - calibrated at the five corners; make crossings record
+   * - V5
+     - moderate
+     - The DAC's dump current returns into vbot, so vbot steps by that
+       current times its source resistance at the steering edge.
+     - The README's pin table asks for at most 100 ohm at vbot (a step
+       under 0.7 mV, about 0.1 LSB, at trim 127), and every bench drives
+       vbot through 100 ohm with 10 pF at the pin.
+     - every bench
+   * - V6
+     - minor
+     - fullscale_ns was the controller's register time only, 324.99 ns at
+       every corner.
+     - Channel 2 converts the centre of code 126 in the over-range
+       conversion, must trip and read within 2 LSB, and fullscale_ns is
+       the later of its trip and the register showing 127.
+     - conversion_time and channels_calibrated (top_error_lsb)
+   * - V7
+     - minor
+     - The sample gate comment gave a 2 ns time constant; the waveform
+       gave 7.8 ns at 1.23 V. At ss_cold, 1.71 V it was 19 ns near
+       0.95 V and left 4.4 mV (0.7 LSB) of a step after the sample phase.
+     - The four sample gates are 2.5 um wide (worst 6.8 ns), and the
+       comment gives the measured figures.
+     - project row sample_settling at the five corners

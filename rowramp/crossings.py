@@ -13,7 +13,7 @@ import sys
 from rowramp.ngspice import FIGURE, SimulationError
 
 CONFIG = "signoff/rowramp.toml"
-HEADER = ["date_utc", "crossing", "corner", "settings", "bench", "figure", "value", "status", "run"]
+HEADER = ["date_utc", "commit", "crossing", "corner", "settings", "bench", "figure", "value", "status", "run"]
 
 # ----------------------------------------------------------------------------
 # Crossings outside CI
@@ -55,7 +55,28 @@ def failure_line(text):
     return lines[-1] if lines else "no output"
 
 
-def run_one(crossing, bench, out_root):
+def pending_rows(path="signoff/pending"):
+    """Row names listed as pending for the macro, whose misses are known."""
+    names = set()
+    with open(path) as handle:
+        for line in handle:
+            key = line.split(maxsplit=1)[0] if line.strip() else ""
+            if key.startswith("rowramp:spec:"):
+                names.add(key.split(":", 2)[2])
+    return names
+
+
+def missed_rows(status, pending):
+    """Status lines of rows that signoff did not print as met, less pending ones."""
+    missed = []
+    for line in status:
+        name, _, verdict = line[len("row "):].partition(", ")
+        if not verdict.startswith("met") and name not in pending:
+            missed.append(line)
+    return missed
+
+
+def run_one(crossing, bench, out_root, pending):
     corner, settings = CROSSINGS[crossing]
     out = os.path.join(out_root, crossing, bench)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
@@ -72,19 +93,32 @@ def run_one(crossing, bench, out_root):
     rows = []
     figures = figures_of(text)
     status = [line.strip() for line in printed.splitlines() if line.startswith("row ")]
-    if done.returncode != 0 or not figures:
+    missed = missed_rows(status, pending)
+    if not figures or not status:
         reason = failure_line(text or printed)
         rows.append((bench, "run", "", f"failed: {reason}", logs[0] if logs else out))
+    elif missed:
+        rows.append((bench, "run", "", "missed: " + "; ".join(missed), logs[0] if logs else out))
     for name, value in figures.items():
         rows.append((bench, name, f"{value:.6g}", "; ".join(status), logs[0] if logs else out))
     return crossing, corner, " ".join(settings), rows
 
 
-def record_rows(results, when):
+def source_commit():
+    """The commit the runs were made from, marked when the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SimulationError("git names no commit for the record: " + head.stderr.strip())
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + ("+changes" if dirty else "")
+
+
+def record_rows(results, when, commit):
     stamp = f"{when:%Y-%m-%dT%H:%M:%SZ}"
     for crossing, corner, settings, rows in results:
         for bench, figure, value, status, run in rows:
-            yield [stamp, crossing, corner, settings, bench, figure, value, status, run]
+            yield [stamp, commit, crossing, corner, settings, bench, figure, value, status, run]
 
 
 def main(argv=None):
@@ -96,9 +130,11 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", choices=BENCHES)
     args = parser.parse_args(argv)
 
+    pending = pending_rows()
+    commit = source_commit()
     jobs = [(crossing, bench) for crossing in (args.crossing or CROSSINGS) for bench in (args.bench or BENCHES)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(*job, args.out), jobs))
+        results = list(pool.map(lambda job: run_one(*job, args.out, pending), jobs))
 
     when = datetime.datetime.now(datetime.timezone.utc)
     fresh = not os.path.exists(args.record)
@@ -107,12 +143,12 @@ def main(argv=None):
         writer = csv.writer(handle)
         if fresh:
             writer.writerow(HEADER)
-        for row in record_rows(results, when):
+        for row in record_rows(results, when, commit):
             writer.writerow(row)
-            if row[5] == "run":
+            if row[6] == "run":
                 failed += 1
-                print(f"{row[1]} {row[4]}: {row[7]}")
-    print(f"{len(jobs)} runs, {failed} failed; appended to {args.record}")
+                print(f"{row[2]} {row[5]}: {row[8]}")
+    print(f"{len(jobs)} runs, {failed} failed or missed a row; appended to {args.record}")
     return 1 if failed else 0
 
 

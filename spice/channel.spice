@@ -48,14 +48,12 @@ xmb    vbn vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * ----------------------------------------------------------------------------
 * Input reset
 * ----------------------------------------------------------------------------
-* The inputs float up to 0.1 V under avdd at the top of the span, where an
-* lvt pfet with its gate at avdd still leaks into the bias line. inn sits
-* there for the whole ramp and inp only near its trip, so the leak made the
-* top codes trip early at ff, 85 C, 1.71 V. The pfets are standard-Vt.
+* Lone nfets. The inputs float up to 0.1 V under avdd at the top of the
+* span, where a reset pfet with its gate at avdd still leaks into the bias
+* line and makes the top codes trip early at ff, 85 C, 1.71 V. A pfet also
+* added its own release charge mismatch to the residual offset.
 xan_p  inp az   ibias avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ settles in the 5 ns after reset release
-xap_p  inp az_b ibias avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42         $ standard Vt, length of the lvt copy, opposite charge
 xan_m  inn az   ibias avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ copy of the + side
-xap_m  inn az_b ibias avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42         $ copy of the + side
 
 * ----------------------------------------------------------------------------
 * Preamp

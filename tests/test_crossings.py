@@ -3,7 +3,7 @@
 # ============================================================================
 import datetime
 
-from rowramp.crossings import CROSSINGS, failure_line, figures_of, record_rows
+from rowramp.crossings import CROSSINGS, failure_line, figures_of, missed_rows, pending_rows, record_rows
 
 WHEN = datetime.datetime(2026, 1, 2, 3, 4, 5, tzinfo=datetime.timezone.utc)
 
@@ -26,10 +26,26 @@ def test_failure_line_is_the_last_reason():
 
 def test_record_rows_carry_the_crossing_and_settings():
     results = [("tt_hot", "tt", "temp=85", [("ota_loop", "phase_margin_deg", "71.2", "row met", "log")])]
-    rows = list(record_rows(results, WHEN))
-    assert rows == [["2026-01-02T03:04:05Z", "tt_hot", "tt", "temp=85", "ota_loop",
+    rows = list(record_rows(results, WHEN, "abc1234"))
+    assert rows == [["2026-01-02T03:04:05Z", "abc1234", "tt_hot", "tt", "temp=85", "ota_loop",
                      "phase_margin_deg", "71.2", "row met", "log"]]
 
 
 def test_every_crossing_names_a_locked_corner():
     assert {corner for corner, _ in CROSSINGS.values()} <= {"tt", "ss_cold", "ff_hot"}
+
+
+def test_missed_rows_leave_out_met_and_pending_rows():
+    status = ["row ota_phase_margin, met on the schematic: 80 deg (at least 60) at tt",
+              "row model_agreement, not measured: no line was printed",
+              "row reference_code, not met on the schematic: 2 LSB (at most 1) at tt"]
+    assert missed_rows(status, {"model_agreement"}) == [status[2]]
+    assert missed_rows(status, set()) == status[1:]
+    assert missed_rows(status[:1], set()) == []
+
+
+def test_pending_rows_of_the_macro(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("rowramp:spec:model_agreement   not built\nmodel   not built\n\n"
+                      "ramp_integrator:spec:x   other\n")
+    assert pending_rows(listed) == {"model_agreement"}

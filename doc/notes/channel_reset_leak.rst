@@ -37,9 +37,17 @@ reset pfets, or making them standard-Vt, cut it to 0.11 LSB.
 3 Fix
 =====
 
-The reset pfets of inp and inn (xap_p, xap_m) are pfet_01v8 with the
-same size as before. The nfets do most of the resetting, and the pfets
-keep their opposite charge at release. The supply testbench at ff_hot
-holds the case (row supply_drift), and the calibrated testbench at
-ff_hot_highrc (ff, 85 C, 1.71 V) converts the top of the span with the
-trim found at that supply.
+The first fix made the two reset pfets of inp and inn standard-Vt, which
+removed the leak. The comparator_offset_corners run then read -5.36 mV
+at 3 sigma at ff_hot (30 samples, zero-signal residual mean -2.26 mV,
+sigma 0.95 mV), over the 5 mV limit, because the pfets' release charge
+mismatch adds straight to the residual at the preamp inputs. The pfets
+are now removed, so inp and inn are reset by lone lvt nfets, which pass
+the bias line with their gates at dvdd. With the same 30 samples the
+offset testbench then read -3.89 mV at 3 sigma at ff_hot (mean -2.05,
+sigma 0.61 mV) and -1.28 mV at tt (mean -0.81, sigma 0.16 mV), against
+-2.27 mV at tt before.
+
+The supply testbench at ff_hot holds the leak case (row supply_drift),
+and the calibrated testbench at ff_hot_highrc (ff, 85 C, 1.71 V)
+converts the top of the span with the trim found at that supply.

@@ -40,11 +40,11 @@ the half-unit cell on, the reference that biases them, and the two bus
 wire sections of rowramp_core. The modes are reset, hold (reset off,
 auto-zero on), ramp (output mid-span) and top (output 0.8 V above vbot).
 The compensation and the reset switch were left as they were, because
-every mode holds more than 18 degrees above the specification's 60.
+every mode holds more than 19 degrees above the specification's 60.
 
-The table gives the worse mode at each corner, from `signoff sim
-signoff/rowramp.toml ota_loop --corner CORNER` with the integrator
-extracted and the other blocks as schematics.
+The table gives the margin of every mode at each corner, from the
+`signoff run signoff/rowramp.toml` of this design, with the
+integrator extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -56,32 +56,38 @@ extracted and the other blocks as schematics.
      - Top
      - Crossover, ramp
    * - tt
-     - 82.6 deg
      - 83.4 deg
-     - 83.3 deg
+     - 84.2 deg
+     - 83.4 deg
      - 82.9 deg
      - 107 MHz
    * - ss_cold
-     - 86.8 deg
-     - 87.6 deg
-     - 85.2 deg
-     - 84.6 deg
-     - 89 MHz
+     - 87.0 deg
+     - 87.9 deg
+     - 85.4 deg
+     - 84.8 deg
+     - 90 MHz
    * - ff_hot
-     - 80.4 deg
-     - 81.5 deg
-     - 82.5 deg
-     - 82.3 deg
+     - 80.9 deg
+     - 82.1 deg
+     - 82.6 deg
+     - 82.4 deg
      - 102 MHz
    * - ss_cold_lowrc
-     - 81.0 deg
-     - 82.4 deg
-     - 79.5 deg
-     - 79.0 deg
-     - 134 MHz
+     - 80.8 deg
+     - 82.3 deg
+     - 79.7 deg
+     - 79.2 deg
+     - 137 MHz
    * - ff_hot_highrc
-     - 84.7 deg
-     - 85.4 deg
-     - 86.5 deg
-     - 86.1 deg
+     - 85.8 deg
+     - 86.6 deg
+     - 86.7 deg
+     - 86.3 deg
      - 72 MHz
+
+The crossover in the ramp mode falls to 72 MHz at ff_hot_highrc, where
+resistors and capacitors are high and the reference current is lowest.
+That is under the 80 MHz that the plan asked of beta times f_u at
+ss_cold, and the calibrated testbench still converts the pattern with no
+error there.

@@ -23,11 +23,37 @@ slope to the clock. Supply is 1.71 to 1.89 V and temperature -20 to 85 C.
 ```
 
 The blocks are one SPICE file each in spice/, and rowramp_core.spice joins
-them with estimated wire loads. The controller is synthesisable
-SystemVerilog in rtl/ and runs in ngspice through d_cosim, built by
-Verilator from source.
+them with estimated wire loads. The ramp integrator core is drawn
+(layout/ramp_integrator.py) and every bench simulates its extraction. The
+controller is synthesisable SystemVerilog in rtl/ and runs in ngspice
+through d_cosim, built by Verilator from source.
 
-## 2 Results
+## 2 Pins
+
+The macro has the pins below. The trim DAC returns its current into vbot
+outside the ramp phase (4.5 uA at the typical trim, about 7 uA at trim 127)
+and stops at the steering edge, so vbot steps by that current times its
+source resistance at the start of every ramp. A source of at most 100 ohm
+keeps the step under 0.7 mV (about 0.1 LSB). Every bench drives vbot
+through 100 ohm with 10 pF at the pin.
+
+| Pin | Direction | Description |
+|---|---|---|
+| avdd, avss | supply | analog, 1.71 to 1.89 V |
+| dvdd, dvss | supply | switch drivers and controller |
+| vin0 to vin3 | analog input | held samples, vbot to vbot + 0.8 V, 100 ohm source or less |
+| vcal | analog input | calibration reference, vbot + 0.7 V |
+| vbot | analog input | bottom of the span, 0.45 V, source resistance at most 100 ohm with 10 pF at the pin |
+| clk | input | 200 MHz, both edges used |
+| rst_n | input | asynchronous reset, low active, starts the calibration on release |
+| start | input | starts a conversion of the four channels |
+| trim_load, trim_in[6:0] | input | load a trim code in place of the search |
+| delay_load, delay_in[1:0] | input | count-start delay, 1 to 4 half-periods (default 2) |
+| code0 to code3[6:0] | output | latched codes, binary |
+| cal_code[6:0], trim[6:0] | output | calibration channel code of the last conversion, trim in use |
+| cal_done, cal_fault, busy | output | calibration finished, search ended at trim 0 or 127, conversion running |
+
+## 3 Results
 
 The table gives each row of the specification, and two rows that the
 project adds from its design review, with the figures that the named
@@ -69,7 +95,7 @@ condition run, as the table below shows.
 | ss_cold, 1.71 V, -20 C | 92 | 111 | 0 |
 | ff_hot, 1.89 V, 85 C | 15 | 112 | 0 |
 
-## 3 Tools
+## 4 Tools
 
 The project needs these tools on PATH, all present on the design machines:
 
@@ -78,20 +104,22 @@ The project needs these tools on PATH, all present on the design machines:
 | signoff | the project's sign-off: runs every bench at its corners and holds each figure to the specification |
 | ngspice 45 with d_cosim | every bench |
 | Verilator | the controller in d_cosim |
-| SKY130 PDK under PDK_ROOT | device models |
-| Python 3 with NumPy and pytest | measurements and their tests |
+| Magic, Netgen and KLayout | DRC, LVS and extraction of the drawn core, run by signoff; KLayout's Python draws the layout picture |
+| SKY130 PDK under PDK_ROOT | device models, layers and rule decks |
+| Python 3 with NumPy, gdstk and pytest | measurements, the layout script and their tests |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, the list of rows and parts not yet met or built, which CI
 prints.
 
-## 4 Use
+## 5 Use
 
 Two commands do all the set-up and work on a fresh machine. The first runs
 the main job, the whole circuit at the typical corner. The second is the
-test command, which runs pytest and then `signoff run` on the
-configuration.
+test command, which builds the layout, runs pytest and then `signoff run`
+on each configuration in signoff/ (the macro's rows in rowramp.toml, the
+drawn core's DRC, LVS and loop row in ramp_integrator.toml).
 
 ```
 make typ
@@ -108,16 +136,21 @@ targets are listed below.
 | make tables CORNER=ss T=-20 | gm/ID, fT and comparator-delay tables in build/tables |
 | make size | device widths written from the tables into the tagged SPICE lines |
 | make cosim | the Verilated controller library |
-| make layout drc lvs pex model datasheet | not built yet, listed in signoff/pending |
+| make layout | build/gds/ramp_integrator.gds from layout/ramp_integrator.py |
+| make drc, make lvs, make pex | the drawn core's checks through signoff; make pex also writes build/extracted/ramp_integrator.spice |
+| make layout_png | doc/ramp_integrator_layout.png from the GDS |
+| make crossings | the short benches and the calibrated bench at the supply and temperature crossings that are not corners (about 15 minutes on 4 cores), appended to tests/cases/crossings_record.csv |
+| make model datasheet | not built yet, listed in signoff/pending |
 
-## 5 Files
+## 6 Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and rowramp_core.spice |
+| layout/ | gdstk script of the ramp integrator core and the picture script |
 | rtl/ | controller, trip latch and the d_cosim wrapper |
 | benches/ | ngspice decks and the command benches' deck templates |
 | rowramp/ | Python measurements, tables, sizing and records |
-| tests/ | pytest; tests/cases holds the inputs that the project writes |
-| signoff/ | configuration, the copied limits and the pending list |
-| doc/ | design review, sizing flow and one note for each design failure |
+| tests/ | pytest; tests/cases holds the inputs and records that the project writes, tests/faults the planted faults |
+| signoff/ | configurations, the copied limits and the pending list |
+| doc/ | design review, layout, sizing flow and one note for each design failure |
