@@ -177,7 +177,7 @@ Each entry gives the run that now covers it.
      - The bench drives the real channels, DAC, reference and bus wire in
        four switch states (reset, hold, ramp, top of ramp). In reset the
        far side of C_c+ reaches the bias line through about 20 kOhm, not
-       ground. Every mode holds at least 79 degrees, so the
+       ground. Every mode holds at least 80 degrees, so the
        compensation and the reset switch stay.
      - ota_phase_margin at the five corners in both configurations (the
        drawn core's own row on its extraction); make crossings record

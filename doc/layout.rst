@@ -86,4 +86,55 @@ extra capacitance makes up over a quarter of the wiring figure. It is
 left in the netlist that the benches simulate, because that netlist is
 the sign-off's.
 
-EXTRACTED_TABLE
+The table compares the rows that the integrator bears on, with the
+integrator as its schematic (`signoff sim signoff/rowramp.toml BENCH
+--schematic`) and extracted (`signoff run signoff/rowramp.toml`). The
+other blocks are schematics in both. channels_calibrated read 0 LSB at
+every corner in both runs. The trim that it finds is 5 to 8 codes higher
+with the extraction, mostly from the extra capacitance beside C_f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop margin, schematic
+     - Loop margin, extracted
+     - Ramp deviation, schematic
+     - Ramp deviation, extracted
+     - Trim, schematic
+     - Trim, extracted
+   * - tt
+     - 82.8 deg
+     - 83.4 deg
+     - 0.0030%
+     - 0.0020%
+     - 52
+     - 59
+   * - ss_cold
+     - 85.0 deg
+     - 85.9 deg
+     - 0.0029%
+     - 0.0019%
+     - 91
+     - 99
+   * - ff_hot
+     - 80.5 deg
+     - 81.0 deg
+     - 0.020%
+     - 0.018%
+     - 17
+     - 23
+   * - ss_cold_lowrc
+     - 80.0 deg
+     - 80.6 deg
+     - 0.0019%
+     - 0.0012%
+     - 15
+     - 20
+   * - ff_hot_highrc
+     - 85.4 deg
+     - 86.0 deg
+     - 0.011%
+     - 0.017%
+     - 95
+     - 103

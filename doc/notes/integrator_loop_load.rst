@@ -40,7 +40,7 @@ the half-unit cell on, the reference that biases them, and the two bus
 wire sections of rowramp_core. The modes are reset, hold (reset off,
 auto-zero on), ramp (output mid-span) and top (output 0.8 V above vbot).
 The compensation and the reset switch were left as they were, because
-every mode holds more than 19 degrees above the specification's 60.
+every mode holds more than 20 degrees above the specification's 60.
 
 The table gives the margin of every mode at each corner, from the
 `signoff run signoff/rowramp.toml` of this design, with the
@@ -57,33 +57,33 @@ integrator extracted and the other blocks as schematics.
      - Crossover, ramp
    * - tt
      - 83.4 deg
-     - 84.2 deg
-     - 83.4 deg
-     - 82.9 deg
-     - 107 MHz
+     - 84.3 deg
+     - 84.3 deg
+     - 83.9 deg
+     - 108 MHz
    * - ss_cold
      - 87.0 deg
-     - 87.9 deg
-     - 85.4 deg
-     - 84.8 deg
-     - 90 MHz
+     - 88.0 deg
+     - 86.5 deg
+     - 85.9 deg
+     - 91 MHz
    * - ff_hot
-     - 80.9 deg
-     - 82.1 deg
-     - 82.6 deg
-     - 82.4 deg
-     - 102 MHz
+     - 81.0 deg
+     - 82.2 deg
+     - 82.9 deg
+     - 82.7 deg
+     - 103 MHz
    * - ss_cold_lowrc
      - 80.8 deg
      - 82.3 deg
-     - 79.7 deg
-     - 79.2 deg
-     - 137 MHz
+     - 81.1 deg
+     - 80.6 deg
+     - 138 MHz
    * - ff_hot_highrc
-     - 85.8 deg
-     - 86.6 deg
+     - 86.0 deg
      - 86.7 deg
-     - 86.3 deg
+     - 87.1 deg
+     - 86.7 deg
      - 72 MHz
 
 The crossover in the ramp mode falls to 72 MHz at ff_hot_highrc, where

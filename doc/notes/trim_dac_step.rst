@@ -7,7 +7,8 @@ Trim DAC: step spread from unit mismatch
 
 The dac_step row (dac.worst_step_units at most 1.04, 30 samples at tt)
 fails. With the committed unit (nfet_01v8, W = 1, L = 8) the worst step
-ranged from 1.03 to 1.79 units and 29 of 30 samples missed. The worst
+ranged from 1.03 to 1.78 units and 29 of 30 samples missed in
+`signoff run signoff/rowramp.toml`. The worst
 codes are the low trim codes and the binary transitions 15/16, 31/32 and
 63/64.
 
@@ -37,8 +38,8 @@ W 6.4 L 20             128        23     0.30 mV   0.69%    0.23 units
 8 x W 0.8 L 20         128        7.6    0.38 mV   0.29%    0.10 units
 =====================  =========  =====  ========  =======  ============
 
-Attempt 1 gives a mean worst step of 1.2 units, which the linear model
-matches at sigma_u = 2.5%, close to the 3.0% of the table. The table
+Attempt 1 gives a mean worst step of 1.26 units, near what the linear
+model gives for sigma_u between 2.5% and the 3.0% of the table. The table
 below gives the gate area that sigma_u = 0.118% takes for a wide device
 at each gm/ID. The DAC holds 417 units (192 diode, 96 fixed, 127 binary,
 2 half).
@@ -77,11 +78,10 @@ Unit                                  W 1 L 8       2 x W 0.8     W 6.4 L 20
 DAC gate area, um2                    3346          13350         53390
 Nominal worst / min step, units       1.000/0.990   1.000/0.996   1.000/0.987
 Nominal code current error            -0.81%        -0.51%        -0.43%
-Worst step min / mean, units          1.03/1.2      1.007/1.079   1.007/1.054
-Worst step sigma / max, units         0.12 to       0.057/1.210   0.040/1.168
-                                      0.19/1.79
+Worst step min / mean, units          1.030/1.255   1.007/1.079   1.007/1.054
+Worst step sigma / max, units         0.188/1.783   0.057/1.210   0.040/1.168
 worst_residual_pct max                0.80          0.541         0.519
-Monotonic samples                     not recorded  30 of 30      30 of 30
+Monotonic samples                     30 of 30      30 of 30      30 of 30
 Samples within 1.04                   1 of 30       12 of 30      14 of 30
 Run                                   committed     copy with     copy with
                                       unit          unit 2        unit 3

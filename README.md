@@ -55,45 +55,74 @@ through 100 ohm with 10 pF at the pin.
 
 ## 3 Results
 
-The table gives each row of the specification, and two rows that the
-project adds from its design review, with the figures that the named
-bench printed. Every figure so far is from the schematic (transistors with
-junction areas and estimated wire loads). No layout is drawn and no model
-exists yet.
+The table gives each row of the specification and the rows that the
+project adds from its design review, at the five corners of signoff/:
+tt, ss_cold and ff_hot, and the two passive crossings ss_cold_lowrc (ss,
+-20 C, 1.71 V, low R and C) and ff_hot_highrc (ff, 85 C, 1.71 V, high R
+and C). Every figure is from transistors with junction areas. The ramp
+integrator is its extracted layout in every bench, the other blocks are
+schematics with estimated wire loads, and no model exists yet. signoff
+prints such mixed runs as "on the schematic".
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| conversion_typical | at most 2 LSB | 0 LSB | | | typ, trim 51 from make calib |
-| analog_power | at most 3 mW | 1.569 mW | | | typ |
-| channels_calibrated | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | calibrated |
-| conversion_time | at most 330 ns | 325.0 ns | 325.0 ns | 325.0 ns | calibrated |
-| reference_code | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | calibrated, trim from the slope characterisation |
-| ramp_linearity | at most 0.5% | 0.0030% | 0.0018% | 0.020% | ramp |
-| comparator_offset | within 5 mV at 3 sigma | -2.09 to +0.14 mV (mean -0.97, sigma 0.37) | | | offset, 30 samples |
-| reference_startup | at most 2 us | 1.04 us | 1.10 us | 1.02 us | startup |
-| ota_phase_margin | at least 60 deg | 77.1 deg | 82.4 deg | 74.8 deg | ota_loop |
-| trim_window (project) | 8 to 119 | 51 | 92 | 15 | calibrated |
-| ramp_start_shift (project) | within 0.5 mV | -0.066 mV | -0.258 mV | -0.0002 mV | ramp |
-| model_agreement, calibration_time, dnl | | not built | | | model |
-| logic_bench, logic_reset, flow rows | | not built | | | logic, flow |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | Bench |
+|---|---|---|---|---|---|---|---|
+| conversion_typical | at most 2 LSB | 1 LSB | | | | | typ, trim 59 from make calib |
+| analog_power | at most 3 mW | 1.615 mW | | | | | typ |
+| channels_calibrated | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
+| conversion_time | at most 330 ns | 325.0 ns | 325.0 ns | 325.0 ns | 325.0 ns | 325.0 ns | calibrated |
+| reference_code | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | calibrated |
+| ramp_linearity | at most 0.5% | 0.0020% | 0.0019% | 0.018% | 0.0012% | 0.017% | ramp |
+| comparator_offset | within 5 mV at 3 sigma | -1.28 to -0.33 mV | | | | | offset, 30 samples |
+| reference_startup | at most 2 us | 1.46 us | 1.58 us | 1.28 us | 1.59 us | 1.46 us | startup |
+| ota_phase_margin | at least 60 deg | 83.4 deg | 85.9 deg | 81.0 deg | 80.6 deg | 86.0 deg | ota_loop |
+| trim_window | 8 to 119 | 59 | 99 | 23 | 20 | 103 | calibrated |
+| ramp_start_shift | within 0.5 mV | -0.075 mV | -0.262 mV | -0.007 mV | -0.056 mV | -0.098 mV | ramp |
+| comparator_offset_corners | within 5 mV at 3 sigma | | -0.75 to -0.29 mV | -3.89 to -0.21 mV | | | offset, 30 samples |
+| sample_settling | within 0.3125 mV | 0.000 mV | 0.0045 mV | 0.000 mV | -0.0002 mV | 0.000 mV | sample_settle |
+| supply_drift | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | supply |
+| dac_step (unmet) | at most 1.04 units | 1.03 to 1.78 units | | | | | dac, 30 samples |
+| model_agreement, calibration_time, dnl | | not built | | | | | model |
+| logic_bench, logic_reset, flow rows | | not built | | | | | logic, flow |
 
-Each figure was printed by `signoff sim signoff/rowramp.toml BENCH
---corner CORNER` on the schematic, and the whole `signoff run` of CI on a
-clean clone gave the same figures. In the calibrated bench an input
-0.825 V above vbot reads 127 and one 25 mV below vbot reads 0 at every
-corner. The calibrated bench finds its trim from short runs of the
-transistor core and the controller's search rule, because the model does
-not exist yet.
+The figures are those of `signoff run signoff/rowramp.toml` on this
+design, which ends SIGNOFF OPEN with the unbuilt model, logic and flow
+rows and dac_step pending. The drawn core passes `signoff run
+signoff/ramp_integrator.toml` (SIGNOFF PASS: zero DRC errors in both
+decks, an LVS match, and a loop margin of at least 80 degrees on its
+extraction).
+
+The converter's transfer is fitted to the trip times of the four pattern
+channels. Its offset is -0.41 LSB and its gain error +0.14% at tt, and
+over the five corners the offset lies between -0.41 and -0.04 LSB and the
+gain error between -0.07% and +0.49%. The calibration channel's input,
+vbot + 0.7 V, lies exactly on the edge between codes 111 and 112, and the
+half-unit cell centres the search residual on that edge, so the
+reference reads 111 or 112. With the trim found at 1.8 V, the ramp slope
+moves by 0.25 to 0.37%/V over the corners (supply bench). In the
+calibrated bench an input 0.825 V above vbot reads 127, one at code 126.5
+reads 126 and trips before the count ends, and one 25 mV below vbot reads
+0 at every corner. The time from the last spurious trip after the select
+edge to the arming edge is at least 7.5 ns. The calibrated bench finds
+its trim from short runs of the transistor core and the controller's
+search rule, because the model does not exist yet.
 
 The transistor start-up search (make calib) is recorded in
-tests/cases/calib_record.csv. It set cal_done 6.62 us after reset at each
+tests/cases/calib_record.csv, which also keeps the runs of earlier
+designs. On this design it set cal_done 6.62 us after reset at each
 condition run, as the table below shows.
 
 | Condition | Trim code | Reference code | cal_fault |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 51 | 112 | 0 |
-| ss_cold, 1.71 V, -20 C | 92 | 111 | 0 |
-| ff_hot, 1.89 V, 85 C | 15 | 112 | 0 |
+| tt, 1.8 V, 27 C | 59 | 111 | 0 |
+| ss_cold, 1.71 V, -20 C | 99 | 111 | 0 |
+| ff_hot, 1.89 V, 85 C | 23 | 111 | 0 |
+
+make crossings ran the startup, ota_loop, sample_settle and calibrated
+benches at five more crossings (ff at 85 C and 1.71 V, ff at -20 C and
+1.89 V, ss at 85 C, tt at -20 C and at 85 C). Every row held there, as
+tests/cases/crossings_record.csv shows with the commit that it ran on.
+The largest channel error was 1 LSB, at ff, -20 C, 1.89 V, where the
+converter's offset is -0.74 LSB.
 
 ## 4 Tools
 
