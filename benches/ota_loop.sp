@@ -1,4 +1,4 @@
-ota_loop: ramp integrator loop gain in reset, hold and ramp, real loads
+ota_loop: ramp integrator loop gain in four switch states with real loads
 * ============================================================================
 * ota_loop.sp: integrator loop gain with its real loads in every mode
 * ============================================================================

@@ -7,23 +7,21 @@ Trim DAC: step spread from unit mismatch
 
 The dac_step row (dac.worst_step_units at most 1.04, 30 samples at tt)
 fails. With the committed unit (nfet_01v8, W = 1, L = 8) the worst step
-ranged from 1.03 to 1.78 units and 29 of 30 samples missed in
-`signoff run signoff/rowramp.toml`. The worst
-codes are the low trim codes and the binary transitions 15/16, 31/32 and
-63/64.
+ranged from 1.03 to 1.78 units and 29 of 30 samples missed in `signoff
+run signoff/rowramp.toml`. The worst codes are the low trim codes and
+the binary transitions 15/16, 31/32 and 63/64.
 
 2 Cause
 =======
 
-The kit models mismatch as a threshold shift only. It is
-3.356 mV um / sqrt(W L) a device, scaled up by a width factor below
-W = 7 um (1.21 at W = 1), and the beta term is commented out. The unit
-current therefore spreads by sigma_u = (gm/ID) sigma_VT. At the MSB
-transition all 127 binary units switch, so that step spreads by
-sigma_u sqrt(127). Holding that step to 1.04 units at 3 sigma needs
-sigma_u = 0.118%. A linear model of the 127 units gives 30 of 30
-samples within 1.04 with a probability of 0.96 at that sigma, but only
-0.42 at 0.18%.
+The kit models mismatch as a threshold shift only. It is 3.356 mV um /
+sqrt(W L) a device, scaled up by a width factor below W = 7 um (1.21 at
+W = 1), and the beta term is commented out. The unit current therefore
+spreads by sigma_u = (gm/ID) sigma_VT. At the MSB transition all 127
+binary units switch, so that step spreads by sigma_u sqrt(127). Holding
+that step to 1.04 units at 3 sigma needs sigma_u = 0.118%. A linear
+model of the 127 units gives 30 of 30 samples within 1.04 with a
+probability of 0.96 at that sigma, but only 0.42 at 0.18%.
 
 The table below gives the model's estimate for the committed unit and
 for the candidates. Gate area is per unit.
@@ -39,10 +37,10 @@ W 6.4 L 20             128        23     0.30 mV   0.69%    0.23 units
 =====================  =========  =====  ========  =======  ============
 
 Attempt 1 gives a mean worst step of 1.26 units, near what the linear
-model gives for sigma_u between 2.5% and the 3.0% of the table. The table
-below gives the gate area that sigma_u = 0.118% takes for a wide device
-at each gm/ID. The DAC holds 417 units (192 diode, 96 fixed, 127 binary,
-2 half).
+model gives for sigma_u between 2.5% and the 3.0% of the table. The
+table below gives the gate area that sigma_u = 0.118% takes for a wide
+device at each gm/ID. The DAC holds 417 units (192 diode, 96 fixed, 127
+binary, 2 half).
 
 =====  ========  =========  ===========  ===============
 gm/ID  sigma_VT  Unit area  Against now  DAC total
@@ -53,11 +51,11 @@ gm/ID  sigma_VT  Unit area  Against now  DAC total
 6      0.197 mV  290 um2    36 x         0.12 mm2
 =====  ========  =========  ===========  ===============
 
-A gm/ID of 6 needs W/L near 1/270, which is L = 160 um as eight
-L = 20 um devices in series (the model bins stop at L = 20.2 um). V_DSsat
-(95% of the current) is then 0.22 V at tt and 0.20 V at ss, -20 C,
-inside the 0.35 V that vbot leaves. Below W = 1 um the width factor adds
-a further 30% to sigma_VT.
+A gm/ID of 6 needs W/L near 1/270, which is L = 160 um as eight L = 20
+um devices in series (the model bins stop at L = 20.2 um). V_DSsat (95%
+of the current) is then 0.22 V at tt and 0.20 V at ss, -20 C, inside the
+0.35 V that vbot leaves. Below W = 1 um the width factor adds a further
+30% to sigma_VT.
 
 3 Attempts
 ==========
@@ -66,9 +64,10 @@ Each attempt changes only the unit subcircuit and keeps every unit
 identical, so the mirror ratios hold. The figures come from the dac
 bench at tt with the default seeds (``signoff sim signoff/rowramp.toml
 dac --corner tt --samples 30``), attempts 2 and 3 in copies of the tree
-with the unit changed. Those copies are not kept. Nominal
-figures come from the same deck with mismatch off, and the code current
-error is taken against iref_ramp / 192 (96 + code).
+with the unit changed. Those copies are not kept. The bench holds the
+reference and the DAC as schematics. Nominal figures come from the same
+deck with mismatch off, and the code current error is taken against
+iref_ramp / 192 (96 + code).
 
 ====================================  ============  ============  ============
 Figure                                Attempt 1     Attempt 2     Attempt 3
@@ -90,10 +89,10 @@ Run                                   committed     copy with     copy with
 The gate area includes about 10 um2 of steering and inverter devices.
 Attempt 3 leaves the half cell at 0.54 units, so the residual after
 centring equals the half cell in every sample. A 30-sample run of the
-eight-device stack was not possible, because the dac bench took about
-14 s an operating point with 3300 devices in series stacks (about 30 min
-a sample). The spread of both attempts agrees with the linear model
-within the sampling error.
+eight-device stack was not possible, because the dac bench took about 14
+s an operating point with 3300 devices in series stacks (about 30 min a
+sample). The spread of both attempts agrees with the linear model within
+the sampling error.
 
 4 Status
 ========
