@@ -332,7 +332,6 @@ def slope_run(folder, trim, cells, supply):
 STEER, CAL_DONE = 1, 2
 CAL_BITS  = slice(3, 10)
 CODE_BITS = slice(10, 17)
-RAMP      = 17
 TRIPS     = slice(18, 23)
 SELECT    = 23
 CIRCUIT_COLUMNS = 24
@@ -501,22 +500,27 @@ def circuit_run(folder, trim, cells, supply):
 # Corner
 # ----------------------------------------------------------------------------
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DVDD"]
+def bench_environment(extra=()):
+    """The variables signoff sets for a command bench, checked.
+
+    SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER are
+    always needed, and the header and netlist must be files.
+    """
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", *extra]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not set: " + ", ".join(missing))
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(os.environ[name]).is_file():
             raise SimulationError(f"{name} names no file: {os.environ[name]}")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_DVDD"])
+    return {name: os.environ[name] for name in names}
 
 
 def main():
-    folder, supply = environment()
-    cells = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
-             "ROOT": ROOT}
-    corner = os.environ["SIGNOFF_CORNER"]
+    found = bench_environment(["SIGNOFF_DVDD"])
+    folder, supply = Path(found["SIGNOFF_DIR"]), float(found["SIGNOFF_DVDD"])
+    cells = {"HEADER": found["SIGNOFF_HEADER"], "NETLIST": found["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    corner = found["SIGNOFF_CORNER"]
 
     # slope characterisation and search
     def characterise(trim):

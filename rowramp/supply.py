@@ -2,7 +2,6 @@
 # supply.py: trim found at 1.8 V, converted at 1.71 and 1.89 V
 # ============================================================================
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from rowramp.calibrated import (PATTERN, STEER, TARGET_CODE, TOP_CODE, DesignError, circuit_run,
-                                find_trim, slope_run)
+from rowramp.calibrated import (PATTERN, STEER, TARGET_CODE, TOP_CODE, DesignError, bench_environment,
+                                circuit_run, find_trim, slope_run)
 from rowramp.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,21 +106,12 @@ def supply_error(results, pattern=PATTERN, target=TARGET_CODE):
 # Corner
 # ----------------------------------------------------------------------------
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SimulationError("not set: " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise SimulationError(f"{name} names no file: {os.environ[name]}")
-    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-            Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"])
-
-
 def main():
     started = time.monotonic()
-    folder, header, netlist, corner = environment()
+    found = bench_environment()
+    folder, header, netlist = (Path(found[name]) for name in
+                               ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    corner = found["SIGNOFF_CORNER"]
     headers = {supply: supply_header(folder / "headers", header, supply)
                for supply in (NOMINAL, *SUPPLIES)}
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from rowramp.calibrated import (BRIDGE_DELAY, PATTERN_INPUT, SETTLE, STEER_LAG, DesignError,
+from rowramp.calibrated import (BRIDGE_DELAY, bench_environment, PATTERN_INPUT, SETTLE, STEER_LAG, DesignError,
                                 SlopeModel, bracket_codes, check_faster, circuit_figures, crossing,
                                 fill, latched_code, ramp_slope, read_run, run_ngspice, search_trim,
                                 slope_figures, transfer_line)
@@ -317,3 +317,22 @@ def test_ngspice_failures(tmp_path):
     with pytest.raises(SimulationError):
         run_ngspice(tmp_path / "garbled", DECK.replace("r2 b 0 1k", "r2 b 0 1k 3 4 5")
                     .format(body="op\necho \"done = 1\"\nquit 0"), "done")
+
+
+def test_bench_environment_needs_every_variable_and_both_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    values = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt", "SIGNOFF_DVDD": "1.8"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    assert bench_environment(["SIGNOFF_DVDD"]) == values
+    monkeypatch.delenv("SIGNOFF_DVDD")
+    assert "SIGNOFF_DVDD" not in bench_environment()
+    with pytest.raises(SimulationError):
+        bench_environment(["SIGNOFF_DVDD"])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(SimulationError):
+        bench_environment()
