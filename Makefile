@@ -44,7 +44,7 @@ build/python.stamp: requirements.txt
 typ: $(COSIM)
 	signoff sim $(CONFIG) typ --corner tt
 
-test: $(COSIM) $(GDS) build/python.stamp
+test: $(COSIM) $(GDS) model build/python.stamp
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -108,10 +108,39 @@ layout_png: $(GDS)
 	$(PYTHON_EXE) layout/plot_layout.py
 
 # ----------------------------------------------------------------------------
-# Parts not built yet
+# Controller flow
 # ----------------------------------------------------------------------------
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# The stock OpenROAD flow of rowramp_ctrl and its routed timing, in build/flow.
+# flow/ holds the flow's settings, so the target must be phony.
+.PHONY: flow
+flow:
+	$(PYTHON) -m rowramp.flow --out build/flow
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# The model bench compiles its own copy with the block parameters of its
+# corner; this build, with the default parameters, checks the sources.
+MODEL_SRC := model/rowramp_model.sv model/model_bench.sv rtl/rowramp_ctrl.sv rtl/trip_latch.sv
+LOGIC_SRC := model/rowramp_model.sv model/logic_bench.sv rtl/rowramp_ctrl.sv rtl/trip_latch.sv
+
+model: build/model/model_bench.vvp build/model/logic_bench.vvp
+
+build/model/model_bench.vvp: $(MODEL_SRC)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL_SRC)
+
+build/model/logic_bench.vvp: $(LOGIC_SRC)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(LOGIC_SRC)
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Written from the last signoff run of $(CONFIG) and the records in
+# tests/cases. It runs no simulation, so run signoff first.
+datasheet: build/python.stamp
+	$(PYTHON) -m rowramp.datasheet
 
 clean:
 	rm -rf build

@@ -54,8 +54,8 @@ raz    az_s    az         200
 rsel   sel_s   sel        200
 rsteer steer_s steer      200
 
-* trim code, half-unit cell off as in the search trials
-vhalf half_s  0 0
+* trim code and half-unit cell
+vhalf half_s  0 {@HALF@*dvdd}
 vt6   trim6_s 0 {@TRIM6@*dvdd}
 vt5   trim5_s 0 {@TRIM5@*dvdd}
 vt4   trim4_s 0 {@TRIM4@*dvdd}
@@ -82,11 +82,18 @@ xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 .control
 set num_threads=1
 set wr_singlescale
-save v(ramp) v(trip4) v(steer)
+* preamp inputs, for the ramp level at each channel's decision
+save v(ramp) v(steer) v(trip0) v(trip1) v(trip2) v(trip3) v(trip4)
+save v(xcore.xch0.inp) v(xcore.xch0.inn) v(xcore.xch1.inp) v(xcore.xch1.inn)
+save v(xcore.xch2.inp) v(xcore.xch2.inn) v(xcore.xch3.inp) v(xcore.xch3.inn)
+save v(xcore.xcal.inp) v(xcore.xcal.inn)
 * The 250 ps step limit moved the trip count values by at most 0.01 LSB
 * against 50 ps (ss_cold, trim 92) and runs two to four times faster.
 tran 50p @STOP_NS@n 0 250p
-wrdata @DATA@ v(ramp) v(trip4) v(steer)
+wrdata @DATA@ v(ramp) v(steer) v(trip0) v(trip1) v(trip2) v(trip3) v(trip4)
++ v(xcore.xch0.inp) v(xcore.xch0.inn) v(xcore.xch1.inp) v(xcore.xch1.inn)
++ v(xcore.xch2.inp) v(xcore.xch2.inn) v(xcore.xch3.inp) v(xcore.xch3.inn)
++ v(xcore.xcal.inp) v(xcore.xcal.inn)
 echo "slope_run_done = 1"
 quit 0
 .endc

@@ -68,7 +68,9 @@ specification was eased for any of them.
      - OTA beta times f_u at least 80 MHz at ss_cold, count-start delay
        held in a register.
      - calibrated bench, errors of the lowest and highest channel at every
-       corner; ota_loop bench
+       corner; ota_loop bench; project row count_start_offset (ramp lag
+       plus decision delay within 1.5 ns of the count start, from the
+       model's parameters at every corner)
    * - R7
      - moderate
      - The loop bench broke only the integrating loop. In reset the OTA is
@@ -80,7 +82,7 @@ specification was eased for any of them.
      - A 2 us wait equal to the reference start limit lets a 1% low current
        move the MSB decision by about 2 codes.
      - The search waits 3 us and ends near 6.2 us.
-     - make calib record; calibration_time row (model, not built yet)
+     - make calib record; calibration_time row (model bench at every corner)
    * - R9
      - minor
      - Current steered into the summing node drives the integrator output

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from rowramp.calibrated import (PATTERN, STEER, TARGET_CODE, TOP_CODE, DesignError, bench_environment,
-                                circuit_run, find_trim, slope_run)
-from rowramp.ngspice import SimulationError
+from rowramp.calibrated import PATTERN, STEER, circuit_run
+from rowramp.model import STEER as SLOPE_STEER_COLUMN
+from rowramp.model import TARGET_CODE, TOP_CODE, characterised_search, short_run
+from rowramp.ngspice import DesignError, SimulationError, bench_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,7 +20,6 @@ NOMINAL   = 1.8
 SUPPLIES  = (1.71, 1.89)
 WORKERS   = 2
 TOLERANCE = 0.01
-SLOPE_STEER_COLUMN = -1
 
 
 # ----------------------------------------------------------------------------
@@ -120,21 +120,24 @@ def main():
 
     def slope_at(supply, trim):
         run = folder / f"slope_{supply:.2f}_{trim:03d}"
-        slope, delay, seconds = slope_run(run, trim, cells(supply), supply)
+        result, seconds = short_run(run, trim, 0, cells(supply), supply)
         check_supply(run / "slope.dat", supply, SLOPE_STEER_COLUMN)
-        shown = "no trip" if delay is None else f"trip {delay * 1e9:.2f} ns"
-        print(f"slope run, {supply:.2f} V, trim {trim:3d}: {slope * 1e-6:.4f} V/us, {shown}, "
+        print(f"slope run, {supply:.2f} V, trim {trim:3d}: {result.slope * 1e-6:.4f} V/us, "
               f"{seconds:.0f} s", flush=True)
-        return slope, delay
+        return result.slope
+
+    # the model's search at the nominal supply
+    model, _, runs = characterised_search(folder / "search", cells(NOMINAL), NOMINAL, label=f", {NOMINAL} V")
+    trim = model.trim
+    inside_dac(trim)
+    for code, half in runs:
+        check_supply(folder / "search" / f"slope_{code:03d}_{half}" / "slope.dat", NOMINAL, SLOPE_STEER_COLUMN)
+    codes = sorted(code for code, half in runs if half == 0)
+    print(f"{corner}: trim {trim} found at {NOMINAL} V from codes {codes}", flush=True)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         def parallel(call, items):
             return list(pool.map(call, items))
-
-        # search at the nominal supply
-        trim, _, runs, _ = find_trim(lambda code: slope_at(NOMINAL, code), parallel)
-        inside_dac(trim)
-        print(f"{corner}: trim {trim} found at {NOMINAL} V from codes {sorted(runs)}", flush=True)
 
         # circuit and slope runs at the found trim
         def circuit_at(supply):
@@ -148,11 +151,11 @@ def main():
 
         circuits = {supply: pool.submit(circuit_at, supply) for supply in SUPPLIES}
         slope_supplies = [supply for supply in (NOMINAL, *SUPPLIES)
-                          if not (supply == NOMINAL and trim in runs)]
-        slopes = dict(zip(slope_supplies, parallel(lambda supply: slope_at(supply, trim)[0],
+                          if not (supply == NOMINAL and (trim, 0) in runs)]
+        slopes = dict(zip(slope_supplies, parallel(lambda supply: slope_at(supply, trim),
                                                    slope_supplies)))
         if NOMINAL not in slopes:
-            slopes[NOMINAL] = runs[trim][0]
+            slopes[NOMINAL] = runs[(trim, 0)].slope
         results = {supply: future.result() for supply, future in circuits.items()}
 
     error, supply, place = supply_error(results)

@@ -58,6 +58,7 @@ module rowramp_ctrl (
   logic [6:0] kept_trim;
   logic       load_seen;
   logic       load_q;
+  logic       load_request;
   logic       armed;
 
   logic [6:0] gray;
@@ -122,11 +123,30 @@ module rowramp_ctrl (
   logic [5:0] upper_rise, upper_fall;
   logic [7:0] half_rise, half_fall;
   logic [7:0] n_rise, n_fall;
+  logic [6:0] edges_next;
+  logic       fall_step, fall_odd;
+  logic [5:0] fall_gray;
 
-  assign half_rise = {edges, 1'b0} + 8'd2;
-  assign half_fall = {edges, 1'b0} + 8'd1;
-  assign n_rise    = half_rise - 8'(count_delay);
-  assign n_fall    = half_fall - 8'(count_delay);
+  // The falling-edge step is decoded on the rising edge before it, from the
+  // value that edges takes at that edge, so no arithmetic sits on a
+  // half-period path.
+  assign edges_next = !steer ? 7'd0 : (edges != 7'h7f) ? edges + 7'd1 : edges;
+  assign half_rise  = {edges, 1'b0} + 8'd2;
+  assign half_fall  = {edges_next, 1'b0} + 8'd1;
+  assign n_rise     = half_rise - 8'(count_delay);
+  assign n_fall     = half_fall - 8'(count_delay);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fall_step <= 1'b0;
+      fall_odd  <= 1'b0;
+      fall_gray <= '0;
+    end else begin
+      fall_step <= n_fall >= 8'd1 && n_fall <= 8'd127;
+      fall_odd  <= n_fall[0];
+      fall_gray <= binary_to_gray(n_fall[6:1]);
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -153,9 +173,9 @@ module rowramp_ctrl (
     end else if (!steer) begin
       lsb_fall   <= 1'b0;
       upper_fall <= '0;
-    end else if (n_fall >= 8'd1 && n_fall <= 8'd127) begin
-      if (n_fall[0]) lsb_fall   <= ~lsb_fall;
-      else           upper_fall <= binary_to_gray(n_fall[6:1]);
+    end else if (fall_step) begin
+      if (fall_odd) lsb_fall   <= ~lsb_fall;
+      else          upper_fall <= fall_gray;
     end
   end
 
@@ -182,6 +202,14 @@ module rowramp_ctrl (
     else        load_q <= trim_load;
   end
 
+  // An edge during a conversion is held until the controller is idle, so a
+  // load is never lost to a running search or conversion.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                           load_request <= 1'b0;
+    else if (state == WAIT || (state == IDLE && !running)) load_request <= 1'b0;
+    else if (trim_load && !load_q)                        load_request <= 1'b1;
+  end
+
   // more current, faster ramp, lower code
   assign kept_trim = (final_code[4] < 7'(TARGET_CODE)) ? trim & ~(7'd1 << bit_index) : trim;
 
@@ -189,8 +217,8 @@ module rowramp_ctrl (
   // Count-start delay register
   // --------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                          count_delay <= 3'd2;
-    else if (delay_load && state == IDLE) count_delay <= {1'b0, delay_in} + 3'd1;
+    if (!rst_n)                   count_delay <= 3'd2;
+    else if (delay_load && !busy) count_delay <= {1'b0, delay_in} + 3'd1;
   end
 
   // --------------------------------------------------------------------------
@@ -283,7 +311,7 @@ module rowramp_ctrl (
         default: begin
           if (running) begin
             // the last conversion is still recovering
-          end else if (trim_load && !load_q) begin
+          end else if ((trim_load && !load_q) || load_request) begin
             trim      <= trim_in;
             half      <= 1'b1;
             load_seen <= 1'b1;

@@ -1,118 +1,14 @@
 # ============================================================================
-# test_calibrated.py: trim search, code prediction and run readers
+# test_calibrated.py: whole-circuit figures and run readers
 # ============================================================================
 import numpy as np
 import pytest
 
-from rowramp.calibrated import (BRIDGE_DELAY, bench_environment, PATTERN_INPUT, SETTLE, STEER_LAG, DesignError,
-                                SlopeModel, bracket_codes, check_faster, circuit_figures, crossing,
-                                fill, latched_code, ramp_slope, read_run, run_ngspice, search_trim,
-                                slope_figures, transfer_line)
+from rowramp.calibrated import PATTERN_INPUT, SETTLE, STEER_LAG, circuit_figures, transfer_line
 from rowramp.codes import COUNT_DELAY, HALF_PERIOD
-from rowramp.ngspice import SimulationError
-
-NOMINAL = 2.5e6 / 146
-
-
-def ideal_code(trim, scale=1.0):
-    # slope I_u (96 + trim), 0.63 V rise and 2 ns lag
-    return latched_code(2e-9 + 0.63 / (scale * NOMINAL * (96 + trim)))
-
-
-# ----------------------------------------------------------------------------
-# Count and search
-# ----------------------------------------------------------------------------
-
-def test_latched_code_known_answers():
-    # code n is entered (2 + n) half-periods after the steering edge
-    assert latched_code((2 + 112) * 2.5e-9 + 0.1e-9) == 112
-    assert latched_code((2 + 112) * 2.5e-9 - 0.1e-9) == 111
-    assert latched_code(2.4e-9) == 0
-    assert latched_code(7.6e-9) == 1
-    assert latched_code(-1e-9) == 0
-    assert latched_code(400e-9) == 127
-    assert latched_code(None) == 127
-    assert latched_code(20.1e-9, count_delay=3) == 5
-
-
-def test_search_on_a_table_falling_with_trim():
-    # code 112 at trim 36, 111 at 37
-    table = {trim: 148 - trim for trim in range(128)}
-    trim, trials = search_trim(table.__getitem__)
-    assert trim == 36
-    assert [trial for trial, _, _ in trials] == [64, 32, 48, 40, 36, 38, 37]
-    assert [kept for _, _, kept in trials] == [False, True, False, False, True, False, False]
-
-
-def test_search_high_and_low_answers():
-    assert search_trim(lambda trim: min(200 - trim, 127))[0] == 88
-    assert search_trim(lambda trim: 130 - trim)[0] == 18
-    assert search_trim(lambda trim: 100)[0] == 0
-    assert search_trim(lambda trim: 120)[0] == 127
-
-
-def test_search_with_the_sign_swapped_ends_at_zero():
-    # a ramp that slows with more trim drops every bit
-    trim, trials = search_trim(lambda trim: 60 + trim // 2)
-    assert trim == 0
-    assert not any(kept for _, _, kept in trials)
-
-
-def test_search_on_ideal_slopes():
-    for scale in (0.75, 1.0, 1.3):
-        trim, _ = search_trim(lambda code: ideal_code(code, scale))
-        assert ideal_code(trim, scale) >= 112
-        assert ideal_code(trim + 1, scale) < 112
-    # a slow corner needs more trim
-    assert search_trim(lambda code: ideal_code(code, 0.75))[0] > search_trim(ideal_code)[0] + 30
-
-
-def test_search_rejects_impossible_codes():
-    with pytest.raises(ValueError):
-        search_trim(lambda trim: 128)
-
-
-# ----------------------------------------------------------------------------
-# Slope model
-# ----------------------------------------------------------------------------
-
-def test_model_recovers_lag_and_rise():
-    codes = [40, 56, 64]
-    slopes = [NOMINAL * (96 + code) for code in codes]
-    delays = [3e-9 + 0.62 / slope for slope in slopes]
-    model = SlopeModel(codes, slopes, delays)
-    assert model.lag == pytest.approx(3e-9, rel=1e-6)
-    assert model.rise == pytest.approx(0.62, rel=1e-6)
-    assert model.slope(50) == pytest.approx(2.5e6, rel=1e-9)
-    assert model.code(50) == latched_code(3e-9 + 0.62 / 2.5e6)
-
-
-def test_model_uses_only_tripped_codes():
-    codes = [0, 64, 80]
-    slopes = [NOMINAL * (96 + code) for code in codes]
-    delays = [None] + [2e-9 + 0.63 / slope for slope in slopes[1:]]
-    model = SlopeModel(codes, slopes, delays)
-    assert model.code(0) == 127
-    with pytest.raises(DesignError):
-        SlopeModel(codes, slopes, [None, None, delays[2]])
-
-
-def test_slower_ramp_with_more_trim_fails_in_both_orders():
-    check_faster([64, 72], [2.7e6, 2.8e6])
-    with pytest.raises(DesignError):
-        check_faster([64, 72], [2.8e6, 2.7e6])
-    with pytest.raises(DesignError):
-        check_faster([72, 64], [2.7e6, 2.8e6])
-    with pytest.raises(DesignError):
-        check_faster([64, 72], [-2.7e6, -2.8e6])
-
-
-def test_bracket_stays_in_range():
-    assert bracket_codes(50) == [42, 58]
-    assert bracket_codes(-30) == [0, 16]
-    assert bracket_codes(150) == [111, 127]
-    assert 64 not in bracket_codes(72)
-
+from rowramp.model import BRIDGE_DELAY
+from rowramp.ngspice import (DesignError, SimulationError, bench_environment, crossing, fill, read_run,
+                             run_ngspice)
 
 # ----------------------------------------------------------------------------
 # Waveforms
@@ -125,27 +21,6 @@ def test_crossing_edges_and_interpolation():
     assert crossing(times, values, 0.25, after=1.0) == pytest.approx(2.25)
     assert crossing(times, values, 0.25, rising=False) == pytest.approx(1.75)
     assert crossing(times, values, 2.0) is None
-
-
-def test_slope_run_figures():
-    times = np.arange(0, 360e-9, 50e-12)
-    ramp = 0.45 + np.clip(times - 37e-9, 0, None) * 2.2e6
-    trip = np.where(times > 321e-9, 1.8, 0.0)
-    slope, delay = slope_figures(np.array([times, ramp, trip, trip]), 1.8)
-    assert slope == pytest.approx(2.2e6, rel=1e-3)
-    assert delay == pytest.approx(321e-9 - 35e-9 + 30e-12, abs=60e-12)
-
-    _, none = slope_figures(np.array([times, ramp, 0 * trip, trip]), 1.8)
-    assert none is None
-    _, early = slope_figures(np.array([times, ramp, 0 * trip + 1.8, trip]), 1.8)
-    assert latched_code(early) == 0
-
-
-def test_falling_ramp_fails():
-    times = np.arange(0, 360e-9, 50e-12)
-    ramp = 0.45 - np.clip(times - 37e-9, 0, None) * 2.2e6
-    with pytest.raises(DesignError):
-        ramp_slope(times, ramp, 35e-9, times[-1])
 
 
 def bus(times, changes, supply=1.8):

@@ -1,22 +1,12 @@
 # ============================================================================
-# test_supply.py: supply override, trim search and supply figures
+# test_supply.py: supply override, DAC ends and supply figures
 # ============================================================================
 import subprocess
 
 import pytest
 
-from rowramp.calibrated import DesignError, find_trim, latched_code, search_trim
-from rowramp.ngspice import SimulationError
+from rowramp.ngspice import DesignError, SimulationError
 from rowramp.supply import check_supply, inside_dac, slope_sensitivity, supply_error, supply_header
-
-PER_UNIT = 2.5e6 / 146
-
-
-def ideal_run(trim, scale=1.0):
-    # slope I_u (96 + trim), 0.63 V rise and 2 ns lag
-    slope = scale * PER_UNIT * (96 + trim)
-    return slope, 2e-9 + 0.63 / slope
-
 
 # ----------------------------------------------------------------------------
 # Supply override
@@ -77,41 +67,12 @@ def test_check_supply_fails_on_missing_or_garbled_data(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Trim search
+# DAC ends
 # ----------------------------------------------------------------------------
 
-def test_find_trim_matches_the_search_on_ideal_slopes():
-    for scale in (0.75, 1.0, 1.3):
-        calls = []
-
-        def characterise(trim):
-            calls.append(trim)
-            return ideal_run(trim, scale)
-
-        trim, _, runs, _ = find_trim(characterise)
-        expected, _ = search_trim(lambda code: latched_code(ideal_run(code, scale)[1]))
-        assert trim == expected
-        assert latched_code(ideal_run(trim, scale)[1]) >= 112
-        assert latched_code(ideal_run(trim + 1, scale)[1]) < 112
-        assert calls[0] == 64 and 3 <= len(calls) <= 5
-        assert set(calls) == set(runs)
-
-
-def test_find_trim_moves_with_the_slope():
-    slow = find_trim(lambda trim: ideal_run(trim, 0.75))[0]
-    fast = find_trim(lambda trim: ideal_run(trim, 1.3))[0]
-    assert slow > fast + 50
-
-
-def test_find_trim_fails_without_trips():
-    with pytest.raises(DesignError):
-        find_trim(lambda trim: (ideal_run(trim)[0], None))
-
-
 def test_a_search_at_an_end_of_the_dac_fails():
-    assert find_trim(lambda trim: ideal_run(trim, 0.5))[0] == 127
     with pytest.raises(DesignError):
-        inside_dac(find_trim(lambda trim: ideal_run(trim, 0.5))[0])
+        inside_dac(127)
     with pytest.raises(DesignError):
         inside_dac(0)
     assert inside_dac(51) == 51

@@ -1,0 +1,42 @@
+Controller: count arithmetic on a half-period path
+==================================================
+
+1 Failure
+---------
+
+The stock OpenROAD flow of the controller routes without violations and
+meets hold, but its setup slack at the slow corner (ss, 100 C, 1.60 V) is
+-2.51 ns. Every failing path ends at a falling-edge register of the Gray
+count (upper_fall, lsb_fall) and starts at edges. At the fast corner the
+same paths have 0.84 ns of slack.
+
+2 Cause
+-------
+
+The falling-edge registers take their next value from n_fall, which is
+computed from edges, a rising-edge register, through an increment, the
+subtraction of count_delay, two range compares and the Gray encoder. That
+logic has half a period, 2.5 ns, and needs about 5 ns at the slow corner.
+Synthesis with a 2.5 ns target and without the mapped full adders gained
+about 0.5 ns. Timing repair after the tree cannot recover the rest.
+
+3 Fix
+-----
+
+The falling-edge step can be decoded on the rising edge before it. A
+rising-edge register takes the in-range flag, the parity and the Gray value
+of n_fall, computed from the value that edges takes at that edge (zero when
+steer is low, otherwise edges plus one unless saturated). The falling-edge
+registers then only load or toggle from those registers, and the arithmetic
+gets a full period.
+
+The controller now carries this change. Before it went in, the change was
+run in the flow on a copy of the controller with the same settings and
+SDC. It routed without violations, with a worst setup slack of +0.17 ns
+(slow corner) and a worst hold slack of +0.23 ns (fast corner), in 1128
+cells including taps. An Icarus testbench drove the copy and the earlier
+controller side by side through the start-up search, 169 conversions with
+random trip times and count-start delays, and 17 trim loads, and compared
+every output and the Gray count every 0.1 ns. They never differed. That
+testbench was a one-off check and is not kept; the logic bench covers the
+count on both edges.

@@ -1,0 +1,245 @@
+// ============================================================================
+// rowramp_model.sv: real-number model of the converter
+// ============================================================================
+`timescale 1ns / 1fs
+
+// ----------------------------------------------------------------------------
+// Reference and trim DAC
+// ----------------------------------------------------------------------------
+// slope = slope_unit (base_units + trim + half x half_units)
+module trim_dac_model #(
+  parameter real SLOPE_UNIT = 14.5,   // mV/us, ramp slope of one DAC unit
+  parameter real BASE_UNITS = 96.0,   // units always on
+  parameter real HALF_UNITS = 0.5     // half-unit cell
+) (
+  input  logic [6:0] trim,
+  input  logic       half,
+  output real        slope            // V/ns
+);
+
+  always @* slope = SLOPE_UNIT * 1.0e-6 * (BASE_UNITS + real'(trim) + (half ? HALF_UNITS : 0.0));
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Ramp integrator
+// ----------------------------------------------------------------------------
+// V_ramp(t) = reset_level + rate (t - t_steer - ramp_lag) once the lag has
+// passed. The rate is the DAC's slope at the steering edge. running rises
+// after start_time and rate are set, so that the channels read both.
+module ramp_integrator_model #(
+  parameter real RAMP_LAG    = 3.0,   // ns, steering edge to ramp start
+  parameter real RESET_LEVEL = 0.45,  // V, held start level
+  parameter real TRACE_STEP  = 1.0    // ns, step of the traced ramp
+) (
+  input  logic steer,
+  input  logic ramp_reset,
+  input  real  slope,
+  output real  start_time,            // ns
+  output real  rate,                  // V/ns
+  output logic running,
+  output real  ramp
+);
+
+  initial begin
+    running = 1'b0;
+    rate    = 0.0;
+    ramp    = RESET_LEVEL;
+  end
+
+  always @(posedge steer) begin
+    start_time = $realtime + RAMP_LAG;
+    rate       = slope;
+    running    = 1'b1;
+  end
+
+  always @(posedge ramp_reset) begin
+    running = 1'b0;
+    rate    = 0.0;
+    ramp    = RESET_LEVEL;
+  end
+
+  // traced ramp, for plots only
+  always @(posedge running) begin : trace
+    while (running) begin
+      ramp = RESET_LEVEL + rate * (($realtime > start_time) ? $realtime - start_time : 0.0);
+      #(TRACE_STEP);
+    end
+  end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Channel
+// ----------------------------------------------------------------------------
+// C_s holds vin - vbot when the sample gates open, and node P steps the
+// preamp input by gain_g times that at select. The channel trips
+// decision_delay after the ramp has risen by the step plus its offset. A
+// channel whose step is below its offset trips at select, before the count.
+module channel_model #(
+  parameter real GAIN_G         = 0.9,  // charge-sharing gain
+  parameter real OFFSET         = 0.0,  // mV, referred to the ramp
+  parameter real DECISION_DELAY = 1.0   // ns, ramp crossing to trip
+) (
+  input  real  vin,
+  input  real  vbot,
+  input  logic samp,
+  input  logic sel,
+  input  logic ramp_reset,
+  input  logic running,
+  input  real  start_time,
+  input  real  rate,
+  output logic trip
+);
+
+  real held;                            // V on C_s
+  real rise;                            // V of ramp that trips the channel
+
+  initial begin
+    trip = 1'b0;
+    held = 0.0;
+    rise = 0.0;
+  end
+
+  always @(negedge samp) held = vin - vbot;
+
+  always @(posedge sel) begin : below_span
+    rise = GAIN_G * held + OFFSET * 1.0e-3;
+    if (rise <= 0.0) begin
+      #(DECISION_DELAY);
+      trip = 1'b1;
+    end
+  end
+
+  always @(posedge running) begin : decide
+    if (rise > 0.0 && rate > 0.0) begin
+      #(start_time - $realtime + rise / rate + DECISION_DELAY);
+      trip = 1'b1;
+    end
+  end
+
+  always @(posedge ramp_reset) begin
+    disable below_span;
+    disable decide;
+    trip = 1'b0;
+  end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Converter
+// ----------------------------------------------------------------------------
+module rowramp_model #(
+  parameter real SLOPE_UNIT     = 14.5,
+  parameter real BASE_UNITS     = 96.0,
+  parameter real HALF_UNITS     = 0.5,
+  parameter real RAMP_LAG       = 3.0,
+  parameter real RESET_LEVEL    = 0.45,
+  parameter real GAIN_G         = 0.9,
+  parameter real OFFSET         = 0.0,
+  parameter real DECISION_DELAY = 1.0
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       trim_load,
+  input  logic [6:0] trim_in,
+  input  logic       delay_load,
+  input  logic [1:0] delay_in,
+  input  real        vin0,
+  input  real        vin1,
+  input  real        vin2,
+  input  real        vin3,
+  input  real        vcal,
+  input  real        vbot,
+  output logic       samp,
+  output logic       az,
+  output logic       sel,
+  output logic       ramp_reset,
+  output logic       steer,
+  output logic       half,
+  output logic [6:0] trim,
+  output logic       busy,
+  output logic       cal_done,
+  output logic       cal_fault,
+  output logic [6:0] cal_code,
+  output logic [6:0] code0,
+  output logic [6:0] code1,
+  output logic [6:0] code2,
+  output logic [6:0] code3,
+  output wire  [4:0] trip,
+  output real        ramp
+);
+
+  real  slope;
+  real  start_time;
+  real  rate;
+  logic running;
+
+  rowramp_ctrl ctrl (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .start      (start),
+    .trim_load  (trim_load),
+    .trim_in    (trim_in),
+    .delay_load (delay_load),
+    .delay_in   (delay_in),
+    .trip       (trip),
+    .samp       (samp),
+    .az         (az),
+    .sel        (sel),
+    .ramp_reset (ramp_reset),
+    .steer      (steer),
+    .half       (half),
+    .trim       (trim),
+    .busy       (busy),
+    .cal_done   (cal_done),
+    .cal_fault  (cal_fault),
+    .cal_code   (cal_code),
+    .code0      (code0),
+    .code1      (code1),
+    .code2      (code2),
+    .code3      (code3)
+  );
+
+  trim_dac_model #(
+    .SLOPE_UNIT (SLOPE_UNIT),
+    .BASE_UNITS (BASE_UNITS),
+    .HALF_UNITS (HALF_UNITS)
+  ) dac (
+    .trim  (trim),
+    .half  (half),
+    .slope (slope)
+  );
+
+  ramp_integrator_model #(
+    .RAMP_LAG    (RAMP_LAG),
+    .RESET_LEVEL (RESET_LEVEL)
+  ) integrator (
+    .steer      (steer),
+    .ramp_reset (ramp_reset),
+    .slope      (slope),
+    .start_time (start_time),
+    .rate       (rate),
+    .running    (running),
+    .ramp       (ramp)
+  );
+
+  // channels 0 to 3, then the calibration channel
+  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) channel0 (
+    .vin(vin0), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
+    .running(running), .start_time(start_time), .rate(rate), .trip(trip[0]));
+  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) channel1 (
+    .vin(vin1), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
+    .running(running), .start_time(start_time), .rate(rate), .trip(trip[1]));
+  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) channel2 (
+    .vin(vin2), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
+    .running(running), .start_time(start_time), .rate(rate), .trip(trip[2]));
+  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) channel3 (
+    .vin(vin3), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
+    .running(running), .start_time(start_time), .rate(rate), .trip(trip[3]));
+  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) calibration (
+    .vin(vcal), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
+    .running(running), .start_time(start_time), .rate(rate), .trip(trip[4]));
+
+endmodule

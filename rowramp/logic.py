@@ -1,0 +1,94 @@
+# ============================================================================
+# logic.py: controller logic bench in Icarus
+# ============================================================================
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from rowramp.ngspice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SOURCES    = ("model/rowramp_model.sv", "model/logic_bench.sv", "rtl/rowramp_ctrl.sv",
+              "rtl/trip_latch.sv")
+FIGURES    = ("failures", "unknown_outputs")
+END_MARKER = "logic_bench_end"
+RUN_LIMIT  = 300          # s, the bench itself takes about a second
+FIGURE     = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+
+
+def bench_result(text):
+    """failures and unknown_outputs from the bench's output, as counts.
+
+    The bench must have printed its end marker and each figure exactly once
+    as a whole number. A logic_error line fails the run.
+    """
+    lines = text.splitlines()
+    for line in lines:
+        if line.startswith("logic_error"):
+            raise SimulationError(f"the logic bench: {line.split('=', 1)[-1].strip()}")
+    if END_MARKER not in (line.strip() for line in lines):
+        raise SimulationError("the logic bench stopped before its end")
+    found = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in FIGURES:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise SimulationError(f"{name} printed twice")
+        if not re.fullmatch(r"\d+", value):
+            raise SimulationError(f"{name} is not a count: {value!r}")
+        found[name] = int(value)
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise SimulationError("missing from the logic bench: " + ", ".join(missing))
+    return found
+
+
+def run_bench(folder):
+    """Compile and run the bench in folder; returns its output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "logic_bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program),
+                               *(str(ROOT / source) for source in SOURCES)],
+                              capture_output=True, text=True)
+    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise SimulationError(f"iverilog failed on the logic bench:\n{compiled.stderr.strip()}")
+    try:
+        ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder,
+                             timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"the logic bench ran past {RUN_LIMIT} s") from error
+    (folder / "logic.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise SimulationError(f"the logic bench failed (exit {ran.returncode}), see {folder / 'logic.log'}")
+    return ran.stdout
+
+
+def main():
+    if len(sys.argv) > 1:
+        folder = Path(sys.argv[1])
+    elif os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        raise SimulationError("give a run folder, or run under signoff with SIGNOFF_DIR set")
+    text = run_bench(folder)
+    figures = bench_result(text)
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if line.startswith(("FAIL", "case ")) and not (match and match.group(1) in FIGURES):
+            print(line)
+    for name in FIGURES:
+        print(f"{name} = {figures[name]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

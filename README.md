@@ -47,7 +47,7 @@ through 100 ohm with 10 pF at the pin.
 | clk | input | 200 MHz, both edges used |
 | rst_n | input | asynchronous reset, low active, starts the calibration on release |
 | start | input | starts a conversion of the four channels |
-| trim_load, trim_in[6:0] | input | load a trim code in place of the search |
+| trim_load, trim_in[6:0] | input | load a trim code in place of the search; held high while reset ends, it is verified at once with no start-up wait, so rst_n must then stay low until 2 us after the supplies are in range |
 | delay_load, delay_in[1:0] | input | count-start delay, 1 to 4 half-periods (default 2) |
 | code0 to code3[6:0] | output | latched codes, binary |
 | cal_code[6:0], trim[6:0] | output | calibration channel code of the last conversion, trim in use |
@@ -133,9 +133,11 @@ The project needs these tools on PATH, all present on the design machines:
 | signoff | the project's sign-off: runs every bench at its corners and holds each figure to the specification |
 | ngspice 45 with d_cosim | every bench |
 | Verilator | the controller in d_cosim |
+| Icarus Verilog 13 | the real-number model and the controller's logic bench |
+| OpenROAD flow scripts under FLOW_HOME (sky130hd), Yosys and OpenROAD | the controller's place and route and its timing |
 | Magic, Netgen and KLayout | DRC, LVS and extraction of the drawn core, run by signoff; KLayout's Python draws the layout picture |
 | SKY130 PDK under PDK_ROOT | device models, layers and rule decks |
-| Python 3 with NumPy, gdstk and pytest | measurements, the layout script and their tests |
+| Python 3 with NumPy, gdstk, matplotlib and pytest | measurements, the layout script, the datasheet's plots and their tests |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
@@ -169,7 +171,9 @@ targets are listed below.
 | make drc, make lvs, make pex | the drawn core's checks through signoff; make pex also writes build/extracted/ramp_integrator.spice |
 | make layout_png | doc/ramp_integrator_layout.png from the GDS |
 | make crossings | the short benches and the calibrated bench at the supply and temperature crossings that are not corners (about 15 minutes on 4 cores), appended to tests/cases/crossings_record.csv |
-| make model datasheet | not built yet, listed in signoff/pending |
+| make model | the real-number model and the logic bench, compiled by Icarus with the default parameters |
+| make flow | the controller through the stock OpenROAD flow, into build/flow |
+| make datasheet | doc/datasheet.rst and its plots from the last `signoff run` of rowramp.toml and the records |
 
 ## 6 Files
 
@@ -178,6 +182,8 @@ targets are listed below.
 | spice/ | one block a file, and rowramp_core.spice |
 | layout/ | gdstk script of the ramp integrator core and the picture script |
 | rtl/ | controller, trip latch and the d_cosim wrapper |
+| model/ | real-number model, its search and density bench, and the controller's logic bench |
+| flow/ | OpenROAD flow configuration and SDC of the controller |
 | benches/ | ngspice decks and the command benches' deck templates |
 | rowramp/ | Python measurements, tables, sizing and records |
 | tests/ | pytest; tests/cases holds the inputs and records that the project writes, tests/faults the planted faults |
