@@ -149,9 +149,9 @@ Each was checked by the shortest simulation that shows it.
        could be left off, so one code would give two ramps 0.47% apart.
      - The half-unit cell is off only during search trials, and on for
        every other conversion, a loaded trim included.
-     - controller simulation in Icarus (loaded code, conversion and second
-       load, half on at every steering edge); the self-checking logic bench
-       is not built yet and is listed as pending
+     - logic bench, case 4 (half-unit cell off in every search trial and
+       on at every steering edge after the search, a loaded code and a
+       second load); planted logic fault ctrl_loaded_half_off
 
 3 Review of the first landing
 -----------------------------

@@ -229,10 +229,16 @@ def cell_text(cell):
     return f"{format_value(low)} to {format_value(high)}{unit} ({len(cell.values)} samples)"
 
 
+# benches that simulate no transistor netlist
+LOGIC_SOURCES = {"model": "model",
+                 "logic": "controller RTL in Icarus, around the model",
+                 "flow":  "routed controller, OpenROAD flow on sky130hd"}
+
+
 def row_source(run, row):
     """Model, schematic or extracted cells, read from the bench's netlists."""
-    if row.bench == "model":
-        return "model"
+    if row.bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[row.bench]
     folders = sorted(path for path in (Path(run) / "spec" / row.bench).glob("*") if path.is_dir())
     if not folders:
         return "not run"

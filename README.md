@@ -59,10 +59,14 @@ The table gives each row of the specification and the rows that the
 project adds from its design review, at the five corners of signoff/:
 tt, ss_cold and ff_hot, and the two passive crossings ss_cold_lowrc (ss,
 -20 C, 1.71 V, low R and C) and ff_hot_highrc (ff, 85 C, 1.71 V, high R
-and C). Every figure is from transistors with junction areas. The ramp
-integrator is its extracted layout in every bench, the other blocks are
-schematics with estimated wire loads, and no model exists yet. signoff
-prints such mixed runs as "on the schematic".
+and C). Transistor figures come from schematics with junction areas and
+estimated wire loads, with the ramp integrator as its extracted layout in
+every bench (signoff prints such mixed runs as "on the schematic"). Model
+figures come from the real-number model with parameters fitted at that
+corner. The logic rows come from the controller RTL in Icarus and from
+the stock OpenROAD flow. All figures are from `signoff run --release
+signoff/rowramp.toml` on commit f32a5af, which doc/datasheet.rst also
+reads.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | Bench |
 |---|---|---|---|---|---|---|---|
@@ -70,26 +74,63 @@ prints such mixed runs as "on the schematic".
 | analog_power | at most 3 mW | 1.615 mW | | | | | typ |
 | channels_calibrated | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
 | conversion_time | at most 330 ns | 325.0 ns | 325.0 ns | 325.0 ns | 325.0 ns | 325.0 ns | calibrated |
-| reference_code | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | calibrated |
+| reference_code | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | calibrated, trim from the model |
+| model_agreement | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
 | ramp_linearity | at most 0.5% | 0.0020% | 0.0019% | 0.018% | 0.0012% | 0.017% | ramp |
 | comparator_offset | within 5 mV at 3 sigma | -1.28 to -0.33 mV | | | | | offset, 30 samples |
 | reference_startup | at most 2 us | 1.46 us | 1.58 us | 1.28 us | 1.59 us | 1.46 us | startup |
 | ota_phase_margin | at least 60 deg | 83.4 deg | 85.9 deg | 81.0 deg | 80.6 deg | 86.0 deg | ota_loop |
+| calibration_time | at most 8 us | 6.62 us | 6.62 us | 6.62 us | 6.62 us | 6.62 us | model |
+| dnl (stretch) | at most 0.5 LSB | 0.030 LSB | 0.031 LSB | 0.031 LSB | 0.026 LSB | 0.030 LSB | model |
+| logic_bench | 0 failures | 1 (listed miss) | | | | | logic |
+| logic_reset | 0 unknown outputs | 0 | | | | | logic |
+| flow_violations | 0 | 0 | | | | | flow |
+| flow_setup_slack | at least 0 ns | +0.166 ns | | | | | flow |
+| flow_hold_slack | at least 0 ns | +0.226 ns | | | | | flow |
 | trim_window | 8 to 119 | 59 | 99 | 23 | 20 | 103 | calibrated |
 | ramp_start_shift | within 0.5 mV | -0.075 mV | -0.262 mV | -0.007 mV | -0.056 mV | -0.098 mV | ramp |
 | comparator_offset_corners | within 5 mV at 3 sigma | | -0.75 to -0.29 mV | -3.89 to -0.21 mV | | | offset, 30 samples |
 | sample_settling | within 0.3125 mV | 0.000 mV | 0.0045 mV | 0.000 mV | -0.0002 mV | 0.000 mV | sample_settle |
 | supply_drift | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | supply |
+| count_start_offset | within 1.5 ns | -1.17 ns | +0.23 ns | -0.98 ns | -0.04 ns | -0.30 ns | model |
 | dac_step (unmet) | at most 1.04 units | 1.03 to 1.78 units | | | | | dac, 30 samples |
-| model_agreement, calibration_time, dnl | | not built | | | | | model |
-| logic_bench, logic_reset, flow rows | | not built | | | | | logic, flow |
 
-The figures are those of `signoff run signoff/rowramp.toml` on this
-design, which ends SIGNOFF OPEN with the unbuilt model, logic and flow
-rows and dac_step pending. The drawn core passes `signoff run
-signoff/ramp_integrator.toml` (SIGNOFF PASS: zero DRC errors in both
-decks, an LVS match, and a loop margin of at least 80 degrees on its
-extraction).
+That run ends SIGNOFF FAIL, because a release run fails on every open
+item. The open items are the logic bench's listed miss (a trim strapped
+through reset skips the start-up wait, kept by design and described in
+doc/notes/controller_strapped_wait.rst), the planted logic fault that the
+logic bench reports but signoff cannot count while that row fails, and
+dac_step, which is recorded as out of reach after three attempts. A run
+without --release ends SIGNOFF OPEN on the same items. The drawn core
+passes `signoff run --release signoff/ramp_integrator.toml` (SIGNOFF PASS:
+zero DRC errors in both decks, an LVS match, and a loop margin of at
+least 80 degrees on its extraction).
+
+The model and the transistors read the same codes at every corner. The
+table below gives the codes of the four pattern channels and the
+reference, each at its code centre, with the trim that the model's search
+found.
+
+| Corner | Trim | Transistor codes | Model codes |
+|---|---|---|---|
+| tt | 59 | 1, 40, 85, 124; reference 111 | 1, 40, 85, 124; reference 111 |
+| ss_cold | 99 | 1, 40, 85, 124; reference 111 | 1, 40, 85, 124; reference 111 |
+| ff_hot | 23 | 1, 40, 85, 124; reference 111 | 1, 40, 85, 124; reference 111 |
+| ss_cold_lowrc | 20 | 1, 40, 85, 124; reference 112 | 1, 40, 85, 124; reference 112 |
+| ff_hot_highrc | 103 | 1, 40, 85, 124; reference 111 | 1, 40, 85, 124; reference 111 |
+
+The model takes its block parameters from four or five short runs of the
+transistor core at each corner (slope against trim, the half-unit cell,
+ramp lag and held level, and the charge-sharing gain, offset and decision
+delay of the channels, read where the preamp inputs cross). Over the
+corners the slope unit is 11.3 to 19.3 mV/us, the half-unit cell 0.51 to
+0.53 units, g 0.905 to 0.906, the ramp lag 1.06 to 2.04 ns and the
+decision delay 2.27 to 3.90 ns. The model then runs the controller RTL
+itself for the search, so its trim is the one the controller would find
+on those parameters. Its DNL comes from a slow input ramp of 1037
+conversions on four channels and is limited by the 1/32 LSB input step,
+because the model's ramp is a straight line. The ramp bench's deviation
+of at most 0.018% of full scale (0.02 LSB) supports that.
 
 The converter's transfer is fitted to the trip times of the four pattern
 channels. Its offset is -0.41 LSB and its gain error +0.14% at tt, and
@@ -102,14 +143,19 @@ moves by 0.25 to 0.37%/V over the corners (supply bench). In the
 calibrated bench an input 0.825 V above vbot reads 127, one at code 126.5
 reads 126 and trips before the count ends, and one 25 mV below vbot reads
 0 at every corner. The time from the last spurious trip after the select
-edge to the arming edge is at least 7.5 ns. The calibrated bench finds
-its trim from short runs of the transistor core and the controller's
-search rule, because the model does not exist yet.
+edge to the arming edge is at least 7.5 ns.
+
+The controller routes in the stock flow in 1128 cells including taps, at
+the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners with a 5% derate. Both lie outside the macro's range, because the
+kit has no views closer to it.
 
 The transistor start-up search (make calib) is recorded in
 tests/cases/calib_record.csv, which also keeps the runs of earlier
 designs. On this design it set cal_done 6.62 us after reset at each
-condition run, as the table below shows.
+condition run, as the table below shows. Those runs predate the last
+controller change, which only retimes the falling-edge count step and
+holds trim_load edges that come during a conversion.
 
 | Condition | Trim code | Reference code | cal_fault |
 |---|---|---|---|
@@ -122,7 +168,8 @@ benches at five more crossings (ff at 85 C and 1.71 V, ff at -20 C and
 1.89 V, ss at 85 C, tt at -20 C and at 85 C). Every row held there, as
 tests/cases/crossings_record.csv shows with the commit that it ran on.
 The largest channel error was 1 LSB, at ff, -20 C, 1.89 V, where the
-converter's offset is -0.74 LSB.
+converter's offset is -0.74 LSB. Those runs predate the model, so their
+trim came from the earlier slope fit in Python.
 
 ## 4 Tools
 
