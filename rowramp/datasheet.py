@@ -263,6 +263,7 @@ def row_source(run, row):
 class Identity:
     folder:  str
     verdict: str
+    release: bool       # a --release run, which fails on every open item
     written: str
     commits: list       # short hashes, oldest first; None when git cannot tell
     changed: list
@@ -323,6 +324,7 @@ def run_identity(root, run):
     try:
         report = json.loads(path.read_text())
         verdict, inputs = report["verdict"], report["inputs"]
+        release = report.get("release", False)
         written = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     except OSError as error:
         raise DatasheetError(f"{path} is missing or unreadable: {error.strerror}") from error
@@ -330,12 +332,14 @@ def run_identity(root, run):
         raise DatasheetError(f"{path} is not a signoff report with a verdict and inputs") from error
     if not isinstance(inputs, dict):
         raise DatasheetError(f"{path}: inputs is not a table of files")
+    if not isinstance(release, bool):
+        raise DatasheetError(f"{path}: release is not true or false")
     changed = sorted(name for name, value in inputs.items() if digest(Path(root) / name) != value)
     try:
         folder = str(Path(run).resolve().relative_to(Path(root).resolve()))
     except ValueError:
         folder = str(run)
-    return Identity(folder, verdict, f"{written:%Y-%m-%d %H:%M} UTC",
+    return Identity(folder, verdict, release, f"{written:%Y-%m-%d %H:%M} UTC",
                     matching_commits(root, inputs), changed)
 
 
@@ -685,8 +689,11 @@ def pending_item(key):
 
 
 def identity_text(identity):
-    text = (f"The figures are those of the last signoff run of {CONFIG}, in {identity.folder}, "
+    kind = "release run (--release)" if identity.release else "signoff run"
+    text = (f"The figures are those of the last {kind} of {CONFIG}, in {identity.folder}, "
             f"whose report was written at {identity.written} with the verdict {identity.verdict}.")
+    if identity.release:
+        text += " A release run fails on every item that is still open."
     if identity.commits is None:
         text += " The commit of the run could not be read from git."
     elif not identity.commits:

@@ -447,3 +447,24 @@ def test_changed_inputs_are_named(tmp_path):
     identity = datasheet.run_identity(tmp_path, report.parent)
     assert identity.changed == ["signoff/pending"]
     assert identity.folder == str(Path("build/signoff/rowramp"))
+
+
+@pytest.mark.parametrize("release, words", [
+    (True, "last release run (--release) of signoff/rowramp.toml"),
+    (False, "last signoff run of signoff/rowramp.toml"),
+])
+def test_release_run_is_named(tmp_path, release, words):
+    project(tmp_path)
+    report = tmp_path / "build" / "signoff" / "rowramp" / "report.json"
+    report.write_text(json.dumps({"verdict": "FAIL", "release": release, "inputs": {}}))
+    text = datasheet.identity_text(datasheet.run_identity(tmp_path, report.parent))
+    assert words in text
+    assert ("fails on every item that is still open" in text) == release
+
+
+def test_garbled_release_flag_fails(tmp_path):
+    project(tmp_path)
+    report = tmp_path / "build" / "signoff" / "rowramp" / "report.json"
+    report.write_text(json.dumps({"verdict": "FAIL", "release": "yes", "inputs": {}}))
+    with pytest.raises(DatasheetError, match="release is not true or false"):
+        datasheet.run_identity(tmp_path, report.parent)

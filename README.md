@@ -65,7 +65,7 @@ every bench (signoff prints such mixed runs as "on the schematic"). Model
 figures come from the real-number model with parameters fitted at that
 corner. The logic rows come from the controller RTL in Icarus and from
 the stock OpenROAD flow. All figures are from `signoff run --release
-signoff/rowramp.toml` on commit f32a5af, which doc/datasheet.rst also
+signoff/rowramp.toml` on commit bf8dd95, which doc/datasheet.rst also
 reads.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | Bench |
