@@ -226,20 +226,32 @@ module rowramp_model #(
   );
 
   // channels 0 to 3, then the calibration channel
-  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) channel0 (
-    .vin(vin0), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
-    .running(running), .start_time(start_time), .rate(rate), .trip(trip[0]));
-  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) channel1 (
-    .vin(vin1), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
-    .running(running), .start_time(start_time), .rate(rate), .trip(trip[1]));
-  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) channel2 (
-    .vin(vin2), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
-    .running(running), .start_time(start_time), .rate(rate), .trip(trip[2]));
-  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) channel3 (
-    .vin(vin3), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
-    .running(running), .start_time(start_time), .rate(rate), .trip(trip[3]));
-  channel_model #(.GAIN_G(GAIN_G), .OFFSET(OFFSET), .DECISION_DELAY(DECISION_DELAY)) calibration (
-    .vin(vcal), .vbot(vbot), .samp(samp), .sel(sel), .ramp_reset(ramp_reset),
-    .running(running), .start_time(start_time), .rate(rate), .trip(trip[4]));
+  real vin [5];
+
+  always @* begin
+    vin[0] = vin0;
+    vin[1] = vin1;
+    vin[2] = vin2;
+    vin[3] = vin3;
+    vin[4] = vcal;
+  end
+
+  for (genvar ch = 0; ch < 5; ch++) begin : g_channel
+    channel_model #(
+      .GAIN_G         (GAIN_G),
+      .OFFSET         (OFFSET),
+      .DECISION_DELAY (DECISION_DELAY)
+    ) channel (
+      .vin        (vin[ch]),
+      .vbot       (vbot),
+      .samp       (samp),
+      .sel        (sel),
+      .ramp_reset (ramp_reset),
+      .running    (running),
+      .start_time (start_time),
+      .rate       (rate),
+      .trip       (trip[ch])
+    );
+  end
 
 endmodule
