@@ -3,13 +3,11 @@
 # ============================================================================
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from rowramp.icarus import run_icarus
 from rowramp.ngspice import SimulationError
-
-ROOT = Path(__file__).resolve().parents[1]
 
 SOURCES    = ("model/rowramp_model.sv", "model/logic_bench.sv", "rtl/rowramp_ctrl.sv",
               "rtl/trip_latch.sv")
@@ -50,23 +48,8 @@ def bench_result(text):
 
 def run_bench(folder):
     """Compile and run the bench in folder; returns its output."""
-    folder.mkdir(parents=True, exist_ok=True)
-    program = folder / "logic_bench.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program),
-                               *(str(ROOT / source) for source in SOURCES)],
-                              capture_output=True, text=True)
-    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise SimulationError(f"iverilog failed on the logic bench:\n{compiled.stderr.strip()}")
-    try:
-        ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder,
-                             timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"the logic bench ran past {RUN_LIMIT} s") from error
-    (folder / "logic.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise SimulationError(f"the logic bench failed (exit {ran.returncode}), see {folder / 'logic.log'}")
-    return ran.stdout
+    return run_icarus(folder, "logic", SOURCES, "the logic bench", options=("-Wall", "-Wno-timescale"),
+                      limit=RUN_LIMIT)
 
 
 def main():

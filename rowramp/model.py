@@ -3,7 +3,6 @@
 # ============================================================================
 import csv
 import math
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rowramp.codes import BITS, COUNT_DELAY, HALF_PERIOD, LSB
+from rowramp.icarus import run_icarus
 from rowramp.ngspice import (DesignError, SimulationError, bench_environment, crossing, fill,
                              read_figures, read_run, run_ngspice, value_at)
 
@@ -279,19 +279,10 @@ def run_model(folder, parameters, transfer=None):
 
     With transfer, the bench also writes the code-density run there.
     """
-    folder.mkdir(parents=True, exist_ok=True)
-    program = folder / "model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *parameters.defines(),
-                               *(str(ROOT / source) for source in MODEL_SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise SimulationError(f"iverilog failed on the model:\n{compiled.stderr.strip()}")
-    command = ["vvp", "-n", str(program)] + ([f"+transfer={transfer}"] if transfer else [])
-    ran = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise SimulationError(f"the model run failed (exit {ran.returncode}), see {folder / 'model.log'}")
-    return model_result(ran.stdout)
+    plusargs = [f"+transfer={transfer}"] if transfer else []
+    text = run_icarus(folder, "model", MODEL_SOURCES, "the model", options=parameters.defines(),
+                      plusargs=plusargs)
+    return model_result(text)
 
 
 def model_result(text):
