@@ -20,6 +20,7 @@ import numpy as np
 from rowramp.codes import BITS, HALF_PERIOD, LSB
 from rowramp.crossings import CROSSINGS
 from rowramp.crossings import HEADER as CROSSINGS_HEADER
+from rowramp.model import read_transfer as read_model_transfer
 from rowramp.ngspice import SimulationError, read_figures
 from rowramp.ramp_post import count_window, held_level, load, ramp_windows
 from rowramp.rampfit import fit_line
@@ -376,13 +377,11 @@ def parsed(path, line_number, text, kind):
 
 def read_transfer(path):
     """Input in LSB and code of each conversion of the model's slow ramp."""
-    inputs, codes = [], []
-    for line_number, (text, code) in read_csv(path, ["input_lsb", "code"]):
-        inputs.append(parsed(path, line_number, text, float))
-        codes.append(parsed(path, line_number, code, int))
-        if not 0 <= codes[-1] <= TOP_CODE:
-            raise DatasheetError(f"{path}:{line_number}: code {codes[-1]} outside 0 to {TOP_CODE}")
-    return np.array(inputs), np.array(codes)
+    try:
+        pairs = read_model_transfer(path)
+    except SimulationError as error:
+        raise DatasheetError(str(error)) from error
+    return np.array([value for value, _ in pairs]), np.array([code for _, code in pairs])
 
 
 def read_density(path):

@@ -359,11 +359,11 @@ def find_trim(characterise, search, parallel=None, most=5):
         runs[(found.trim, 0)] = characterise(found.trim, 0)
 
 
-def describe(parameters, runs, found):
+def describe(parameters, residuals, found):
     """Lines for the log: parameters, fit residuals and the model's search."""
     lines = ["parameters: " + ", ".join(f"{name} {getattr(parameters, name):.6g}"
                                         for name in ModelParameters.NAMES)]
-    for trim, half, residual in fit_residuals(parameters, runs):
+    for trim, half, residual in residuals:
         lines.append(f"model residual at trim {trim:3d} half {half}: {residual:+.3f} LSB")
     lines += [line for line in found.log.splitlines() if line.startswith("conversion")]
     return lines
@@ -392,7 +392,7 @@ def characterised_search(folder, cells, supply, label="", workers=3):
 
     residuals = fit_residuals(parameters, list(runs.values()))
     worst = max(abs(residual) for _, _, residual in residuals)
-    for line in describe(parameters, list(runs.values()), found):
+    for line in describe(parameters, residuals, found):
         print(line)
     if worst > FIT_RESIDUAL:
         raise DesignError(f"the model misses its own short runs by {worst:.2f} LSB "
@@ -414,8 +414,9 @@ def read_transfer(path):
                 raise SimulationError(f"{path}: header is not input_lsb,code")
             for number, row in enumerate(reader, 2):
                 try:
-                    value, code = float(row[0]), int(row[1])
-                except (ValueError, IndexError) as error:
+                    value_text, code_text = row
+                    value, code = float(value_text), int(code_text)
+                except ValueError as error:
                     raise SimulationError(f"{path}:{number}: unreadable row {row}") from error
                 if not math.isfinite(value) or not 0 <= code <= TOP_CODE:
                     raise SimulationError(f"{path}:{number}: row {row} out of range")

@@ -251,7 +251,8 @@ def test_transfer_reading(tmp_path):
     good.write_text("input_lsb,code\n0.5,0\n1.5,1\n")
     assert read_transfer(good) == [(0.5, 0), (1.5, 1)]
     for name, text in (("header", "input,code\n0.5,0\n"), ("garbled", "input_lsb,code\n0.5,one\n"),
-                       ("range", "input_lsb,code\n0.5,128\n"), ("empty", "input_lsb,code\n")):
+                       ("range", "input_lsb,code\n0.5,128\n"), ("empty", "input_lsb,code\n"),
+                       ("wide", "input_lsb,code\n0.5,0,1\n"), ("narrow", "input_lsb,code\n0.5\n")):
         path = tmp_path / f"{name}.csv"
         path.write_text(text)
         with pytest.raises(SimulationError):
