@@ -40,3 +40,18 @@ random trip times and count-start delays, and 17 trim loads, and compared
 every output and the Gray count every 0.1 ns. They never differed. That
 testbench was a one-off check and is not kept; the logic bench covers the
 count on both edges.
+
+4 Margin
+--------
+
+The setup slack of +0.17 ns at the slow corner depends on how synthesis
+maps the count logic, not on its function alone. A rewrite of the
+rising-edge count register that loads edges from edges_next, its one
+definition, instead of repeating the increment, was proven equivalent to
+the controller by Yosys (equiv_make, equiv_induct over 5 cycles, all 375
+equivalence cells proven). Run in the flow with the same settings (`signoff
+sim signoff/rowramp.toml flow`), it routed without violations in 1132
+cells, but its worst setup slack at the slow corner was -0.099 ns (fast
+corner +1.13 ns, hold +0.20 ns). The rewrite was not kept, and the
+controller repeats the increment in edges_next and in the edges register.
+A change to the count logic needs a flow run before it goes in.
