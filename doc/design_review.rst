@@ -81,7 +81,8 @@ specification was eased for any of them.
      - moderate
      - A 2 us wait equal to the reference start limit lets a 1% low current
        move the MSB decision by about 2 codes.
-     - The search waits 3 us and ends near 6.2 us.
+     - The search waits 3 us; cal_done rises 6.62 us after reset at every
+       corner (model bench, release run on bf8dd95).
      - make calib record; calibration_time row (model bench at every corner)
    * - R9
      - minor

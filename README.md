@@ -152,10 +152,11 @@ kit has no views closer to it.
 
 The transistor start-up search (make calib) is recorded in
 tests/cases/calib_record.csv, which also keeps the runs of earlier
-designs. On this design it set cal_done 6.62 us after reset at each
-condition run, as the table below shows. Those runs predate the last
-controller change, which only retimes the falling-edge count step and
-holds trim_load edges that come during a conversion.
+designs. Its newest runs, on 2026-12-23 at commit 5b90feb (the whole
+circuit on transistors, the ramp integrator from its extracted layout and
+the other blocks from their schematics), set cal_done 6.62 us after reset
+at each condition, as the table below shows. The model's search ends at the
+same trims (calibrated and model benches of the release run).
 
 | Condition | Trim code | Reference code | cal_fault |
 |---|---|---|---|
@@ -165,11 +166,12 @@ holds trim_load edges that come during a conversion.
 
 make crossings ran the startup, ota_loop, sample_settle and calibrated
 benches at five more crossings (ff at 85 C and 1.71 V, ff at -20 C and
-1.89 V, ss at 85 C, tt at -20 C and at 85 C). Every row held there, as
+1.89 V, ss at 85 C, tt at -20 C and at 85 C), last on commit 5b90feb, with
+the trim from the model's search. Every row held there, as
 tests/cases/crossings_record.csv shows with the commit that it ran on.
 The largest channel error was 1 LSB, at ff, -20 C, 1.89 V, where the
-converter's offset is -0.74 LSB. Those runs predate the model, so their
-trim came from the earlier slope fit in Python.
+converter's offset is -0.74 LSB, and the model read the transistors'
+reference code at all five (model_difference_lsb 0).
 
 ## 4 Tools
 
