@@ -13,7 +13,7 @@ T       ?= 27
 RTL     := rtl/rowramp_ctrl.sv rtl/trip_latch.sv rtl/rowramp_ctrl_cosim.sv
 COSIM   := build/cosim/rowramp_ctrl.so
 
-.PHONY: all cosim typ test signoff calib crossings tables size layout drc lvs pex layout_png model datasheet clean
+.PHONY: all cosim typ test signoff calib powerup crossings tables size layout drc lvs pex layout_png model datasheet clean
 
 all: cosim
 
@@ -41,10 +41,14 @@ build/python.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-typ: $(COSIM)
+# Each target that simulates the core builds what the bench needs: the
+# Verilated controller, the drawn integrator's layout and the Python packages.
+BENCH_INPUTS := $(COSIM) $(GDS) build/python.stamp
+
+typ: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) typ --corner tt
 
-test: $(COSIM) $(GDS) model build/python.stamp
+test: $(BENCH_INPUTS) model
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -58,7 +62,7 @@ test: $(COSIM) $(GDS) model build/python.stamp
 # with ss, low with ff).
 CALIB_CORNER = $(or $(filter tt,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot))
 
-calib: $(COSIM)
+calib: $(BENCH_INPUTS)
 	@test -n "$(CALIB_CORNER)" || { echo "make calib: CORNER must be tt, ss or ff"; exit 1; }
 	signoff sim $(CONFIG) calib --corner $(CALIB_CORNER) --at vdd=$(VDD) --at dvdd=$(VDD) \
 	    --at temp=$(T) --out build/calib_$(CORNER)_$(VDD)_$(T)
@@ -66,12 +70,24 @@ calib: $(COSIM)
 	    --corner $(CALIB_CORNER) --vdd $(VDD) --temp $(T)
 
 # ----------------------------------------------------------------------------
+# Power-up record
+# ----------------------------------------------------------------------------
+# The whole circuit from zero supply at tt: supply ramp, reset release, the
+# wait for bias_good and the search, 8 us of transient. A failed run
+# is recorded as well, and then fails the target.
+powerup: $(BENCH_INPUTS)
+	signoff sim $(CONFIG) powerup --corner tt --out build/powerup || true
+	$(PYTHON) -m rowramp.calib_record --bench powerup --run build/powerup --corner tt \
+	    --vdd 1.8 --temp 27 --commit "$$(git rev-parse --short HEAD 2>/dev/null)" \
+	    --record tests/cases/powerup_record.csv
+
+# ----------------------------------------------------------------------------
 # Crossings record
 # ----------------------------------------------------------------------------
 # The short benches at the ends of the supply and temperature ranges that
 # are not corners of the configuration, about 15 minutes on 4 cores. Every
 # figure, and every run that failed, is appended to the record.
-crossings: $(COSIM)
+crossings: $(BENCH_INPUTS)
 	$(PYTHON) -m rowramp.crossings --out build/crossings --record tests/cases/crossings_record.csv
 
 # ----------------------------------------------------------------------------
@@ -79,10 +95,10 @@ crossings: $(COSIM)
 # ----------------------------------------------------------------------------
 # make size reads the tables of CORNER and T, which make tables must have
 # written first.
-tables:
+tables: build/python.stamp
 	$(PYTHON) -m rowramp.tables --corner $(CORNER) --temp $(T) --vdd $(VDD)
 
-size:
+size: build/python.stamp
 	$(PYTHON) -m rowramp.size --corner $(CORNER) --temp $(T)
 
 # ----------------------------------------------------------------------------
@@ -113,7 +129,7 @@ layout_png: $(GDS)
 # The stock OpenROAD flow of rowramp_ctrl and its routed timing, in build/flow.
 # flow/ holds the flow's settings, so the target must be phony.
 .PHONY: flow
-flow:
+flow: build/python.stamp
 	$(PYTHON) -m rowramp.flow --out build/flow
 
 # ----------------------------------------------------------------------------

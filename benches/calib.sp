@@ -31,7 +31,8 @@ rcal vcal_s vcal 100
 * ----------------------------------------------------------------------------
 * Clock and controls
 * ----------------------------------------------------------------------------
-* trim_load stays low, so the controller searches after its 3 us wait.
+* trim_load stays low, so the controller searches once bias_good has risen
+* and its settle count has run.
 vclk clk_s 0 pulse(0 {dvdd} 2.5n 100p 100p 2.4n 5n)
 rclk clk_s clk 50
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {dvdd})
@@ -42,8 +43,8 @@ vlow low 0 0
 * ----------------------------------------------------------------------------
 xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trip0 trip1 trip2 trip3 trip4 ramp rowramp_core
-xctrl dvdd 0 clk rst_n low low
++ trip0 trip1 trip2 trip3 trip4 ramp bias_good rowramp_core
+xctrl dvdd 0 clk rst_n bias_good low low
 + low low low low low low low low low low
 + trip4 trip3 trip2 trip1 trip0 low low
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
@@ -54,28 +55,28 @@ xctrl dvdd 0 clk rst_n low low
 set num_threads=1
 save v(cal_done) v(cal_fault) v(dvdd) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(cal6) v(cal5) v(cal4) v(cal3) v(cal2) v(cal1) v(cal0)
-tran 100p 7200n
+tran 100p 4200n
 
 meas tran t_done when v(cal_done)=0.9 rise=1
-meas tran v_d find v(dvdd) at=7150n
+meas tran v_d find v(dvdd) at=4150n
 let th = 0.5*v_d
 
 * trim and reference code after the verify conversion
-meas tran t6 find v(trim6) at=7150n
-meas tran t5 find v(trim5) at=7150n
-meas tran t4 find v(trim4) at=7150n
-meas tran t3 find v(trim3) at=7150n
-meas tran t2 find v(trim2) at=7150n
-meas tran t1 find v(trim1) at=7150n
-meas tran t0 find v(trim0) at=7150n
-meas tran r6 find v(cal6) at=7150n
-meas tran r5 find v(cal5) at=7150n
-meas tran r4 find v(cal4) at=7150n
-meas tran r3 find v(cal3) at=7150n
-meas tran r2 find v(cal2) at=7150n
-meas tran r1 find v(cal1) at=7150n
-meas tran r0 find v(cal0) at=7150n
-meas tran fault find v(cal_fault) at=7150n
+meas tran t6 find v(trim6) at=4150n
+meas tran t5 find v(trim5) at=4150n
+meas tran t4 find v(trim4) at=4150n
+meas tran t3 find v(trim3) at=4150n
+meas tran t2 find v(trim2) at=4150n
+meas tran t1 find v(trim1) at=4150n
+meas tran t0 find v(trim0) at=4150n
+meas tran r6 find v(cal6) at=4150n
+meas tran r5 find v(cal5) at=4150n
+meas tran r4 find v(cal4) at=4150n
+meas tran r3 find v(cal3) at=4150n
+meas tran r2 find v(cal2) at=4150n
+meas tran r1 find v(cal1) at=4150n
+meas tran r0 find v(cal0) at=4150n
+meas tran fault find v(cal_fault) at=4150n
 
 let trim_code = (t6 gt th)*64 + (t5 gt th)*32 + (t4 gt th)*16 + (t3 gt th)*8 + (t2 gt th)*4 + (t1 gt th)*2 + (t0 gt th)
 let ref_code = (r6 gt th)*64 + (r5 gt th)*32 + (r4 gt th)*16 + (r3 gt th)*8 + (r2 gt th)*4 + (r1 gt th)*2 + (r0 gt th)

@@ -56,8 +56,8 @@ vclk   clk_s 0 pulse(0 {dvdd} 2.5n 100p 100p 2.4n 5n)
 rclk   clk_s clk 50
 vrst   rst_n 0 pwl(0 0 {settle + 20n} 0 {settle + 20.1n} {dvdd})
 vload  trim_load 0 {dvdd}
-vstart start 0 pwl(0 0 {settle + 481n} 0 {settle + 481.1n} {dvdd} {settle + 491n} {dvdd} {settle + 491.1n} 0
-+                  {settle + 941n} 0 {settle + 941.1n} {dvdd} {settle + 951n} {dvdd} {settle + 951.1n} 0)
+vstart start 0 pwl(0 0 {settle + 586n} 0 {settle + 586.1n} {dvdd} {settle + 596n} {dvdd} {settle + 596.1n} 0
++                  {settle + 1046n} 0 {settle + 1046.1n} {dvdd} {settle + 1056n} {dvdd} {settle + 1056.1n} 0)
 vdl    delay_load 0 0
 vd1    delay_in1 0 0
 vd0    delay_in0 0 0
@@ -72,10 +72,10 @@ vti0   trim_in0 0 {@TRIM0@*dvdd}
 * code_sel steps from channel 3 down to 0 after the pattern conversion,
 * stays on channel 0 for the over-range conversion and then shows channel 1
 * and channel 2
-vcs1 code_sel1 0 pwl(0 {dvdd} {settle + 980n} {dvdd} {settle + 980.1n} 0
+vcs1 code_sel1 0 pwl(0 {dvdd} {settle + 1085n} {dvdd} {settle + 1085.1n} 0
 +                    {settle + @TOP_SELECT_NS@n} 0 {settle + @TOP_SELECT_NS@n + 0.1n} {dvdd})
-vcs0 code_sel0 0 pwl(0 {dvdd} {settle + 965n} {dvdd} {settle + 965.1n} 0 {settle + 980n} 0
-+                    {settle + 980.1n} {dvdd} {settle + 995n} {dvdd} {settle + 995.1n} 0
+vcs0 code_sel0 0 pwl(0 {dvdd} {settle + 1070n} {dvdd} {settle + 1070.1n} 0 {settle + 1085n} 0
++                    {settle + 1085.1n} {dvdd} {settle + 1100n} {dvdd} {settle + 1100.1n} 0
 +                    {settle + @UNDER_SELECT_NS@n} 0 {settle + @UNDER_SELECT_NS@n + 0.1n} {dvdd}
 +                    {settle + @TOP_SELECT_NS@n} {dvdd} {settle + @TOP_SELECT_NS@n + 0.1n} 0)
 
@@ -84,8 +84,8 @@ vcs0 code_sel0 0 pwl(0 {dvdd} {settle + 965n} {dvdd} {settle + 965.1n} 0 {settle
 * ----------------------------------------------------------------------------
 xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trip0 trip1 trip2 trip3 trip4 ramp rowramp_core
-xctrl dvdd 0 clk rst_n start trim_load
++ trip0 trip1 trip2 trip3 trip4 ramp bias_good rowramp_core
+xctrl dvdd 0 clk rst_n bias_good start trim_load
 + trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 delay_load delay_in1 delay_in0
 + trip4 trip3 trip2 trip1 trip0 code_sel1 code_sel0
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0

@@ -77,7 +77,7 @@ rt0   trim0_s trim0 200
 * ----------------------------------------------------------------------------
 xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trip0 trip1 trip2 trip3 trip4 ramp rowramp_core
++ trip0 trip1 trip2 trip3 trip4 ramp bias_good rowramp_core
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ rbot   vbot_src vbot 100
 * Reference and its loads
 * ----------------------------------------------------------------------------
 * Each bias line ends in a receiving NMOS diode, as in the startup testbench.
-xref   avdd 0 ota cmp0 cmp1 cmp2 cmp3 cmp4 iref_ramp cgm_reference
+xref   avdd 0 ota cmp0 cmp1 cmp2 cmp3 cmp4 iref_ramp sense bias_good cgm_reference
 xdota  ota  ota  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xdcmp0 cmp0 cmp0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xdcmp1 cmp1 cmp1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -45,7 +45,7 @@ vst    steer   dvdd 0
 vstb   steer_b 0  0
 
 xdac   avdd 0 iref_ramp trim6 trim5 trim4 trim3 trim2 trim1 trim0 half steer steer_b
-+ isum vbot trim_dac
++ isum vbot sense trim_dac
 
 .control
 set num_threads=1

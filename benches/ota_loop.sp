@@ -73,7 +73,8 @@ vhalf   half   0      {dvdd}
 * ----------------------------------------------------------------------------
 * Reference, DAC and integrator
 * ----------------------------------------------------------------------------
-xref    avdd 0 ibias_ota ibias_cmp0 ibias_cmp1 ibias_cmp2 ibias_cmp3 ibias_cmp4 iref_ramp cgm_reference
+xref    avdd 0 ibias_ota ibias_cmp0 ibias_cmp1 ibias_cmp2 ibias_cmp3 ibias_cmp4 iref_ramp sense bias_good
++       cgm_reference
 cw_bota ibias_ota  0 40f
 cw_b0   ibias_cmp0 0 60f
 cw_b1   ibias_cmp1 0 60f
@@ -83,7 +84,7 @@ cw_b4   ibias_cmp4 0 60f
 cw_bref iref_ramp  0 30f
 
 xdac    avdd 0 iref_ramp trim6 trim5 trim4 trim3 trim2 trim1 trim0 half
-+       steer steer_b isum vbot trim_dac
++       steer steer_b isum vbot sense trim_dac
 xdut    avdd 0 vbot isum out fb rst rst_b ibias_ota ramp_integrator
 rh      fb isum {rhold}
 

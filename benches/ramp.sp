@@ -32,11 +32,11 @@ cbot    vbot    0       10p
 * Inputs
 * ----------------------------------------------------------------------------
 * zero signal, then full scale, through the sample-and-hold output resistance
-vin0 vin0_s 0 pwl(0 {vbot_v} 700n {vbot_v} 701n {vbot_v + span})
-vin1 vin1_s 0 pwl(0 {vbot_v} 700n {vbot_v} 701n {vbot_v + span})
-vin2 vin2_s 0 pwl(0 {vbot_v} 700n {vbot_v} 701n {vbot_v + span})
-vin3 vin3_s 0 pwl(0 {vbot_v} 700n {vbot_v} 701n {vbot_v + span})
-vcal vcal_s 0 pwl(0 {vbot_v + first} 700n {vbot_v + first} 701n {vbot_v + span})
+vin0 vin0_s 0 pwl(0 {vbot_v} 805n {vbot_v} 806n {vbot_v + span})
+vin1 vin1_s 0 pwl(0 {vbot_v} 805n {vbot_v} 806n {vbot_v + span})
+vin2 vin2_s 0 pwl(0 {vbot_v} 805n {vbot_v} 806n {vbot_v + span})
+vin3 vin3_s 0 pwl(0 {vbot_v} 805n {vbot_v} 806n {vbot_v + span})
+vcal vcal_s 0 pwl(0 {vbot_v + first} 805n {vbot_v + first} 806n {vbot_v + span})
 rin0 vin0_s vin0 100
 rin1 vin1_s vin1 100
 rin2 vin2_s vin2 100
@@ -52,7 +52,7 @@ rclk  clk_s      clk 50
 * at the first clock edge before the first conversion.
 vrst  rst_n      0 pwl(0 0 220n 0 220.1n {dvdd})
 vload trim_load  0 {dvdd}
-vstart start     0 pwl(0 0 681n 0 681.1n {dvdd} 691n {dvdd} 691.1n 0)
+vstart start     0 pwl(0 0 786n 0 786.1n {dvdd} 796n {dvdd} 796.1n 0)
 vti6  trim_in6   0 {dvdd*tb6}
 vti5  trim_in5   0 {dvdd*tb5}
 vti4  trim_in4   0 {dvdd*tb4}
@@ -71,8 +71,8 @@ vcs0  code_sel0  0 0
 * ----------------------------------------------------------------------------
 xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trip0 trip1 trip2 trip3 trip4 ramp rowramp_core
-xctrl dvdd 0 clk rst_n start trim_load
++ trip0 trip1 trip2 trip3 trip4 ramp bias_good rowramp_core
+xctrl dvdd 0 clk rst_n bias_good start trim_load
 + trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 delay_load delay_in1 delay_in0
 + trip4 trip3 trip2 trip1 trip0 code_sel1 code_sel0
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
@@ -99,15 +99,15 @@ let trims = vector(2)
 let trims[0] = 64
 let k = 0
 repeat 2
-  tran 100p 670n 0 250p
-  meas tran v_d find v(dvdd) at=668n
-  meas tran r6 find v(cal6) at=668n
-  meas tran r5 find v(cal5) at=668n
-  meas tran r4 find v(cal4) at=668n
-  meas tran r3 find v(cal3) at=668n
-  meas tran r2 find v(cal2) at=668n
-  meas tran r1 find v(cal1) at=668n
-  meas tran r0 find v(cal0) at=668n
+  tran 100p 775n 0 250p
+  meas tran v_d find v(dvdd) at=773n
+  meas tran r6 find v(cal6) at=773n
+  meas tran r5 find v(cal5) at=773n
+  meas tran r4 find v(cal4) at=773n
+  meas tran r3 find v(cal3) at=773n
+  meas tran r2 find v(cal2) at=773n
+  meas tran r1 find v(cal1) at=773n
+  meas tran r0 find v(cal0) at=773n
   let th = 0.5*v_d
   let code = (r6 gt th)*64 + (r5 gt th)*32 + (r4 gt th)*16 + (r3 gt th)*8 + (r2 gt th)*4 + (r1 gt th)*2 + (r0 gt th)
   if code < 1
@@ -161,12 +161,12 @@ echo "trim_code = $&trim_code"
 alterparam first = 0
 reset
 save v(ramp) v(steer) v(xcore.isum) v(trip0) v(trip1) v(trip2) v(trip3) v(trip4)
-tran 50p 1145n 0 250p
+tran 50p 1250n 0 250p
 
 * A transient that stops early leaves no data file, so the post fails.
 let last = length(time) - 1
 let stop = time[last]
-if stop < 1144.9n
+if stop < 1249.9n
   echo "ramp: transient stopped early"
 else
   set wr_singlescale

@@ -42,20 +42,20 @@ rclk clk_s clk 50
 * at the first clock edge before the reference conversion.
 vrst rst_n 0 pwl(0 0 220n 0 220.1n {dvdd})
 vload trim_load 0 {dvdd}
-vstart start 0 pwl(0 0 681n 0 681.1n {dvdd} 691n {dvdd} 691.1n 0)
+vstart start 0 pwl(0 0 786n 0 786.1n {dvdd} 796n {dvdd} 796.1n 0)
 vdl delay_load 0 0
 vd1 delay_in1 0 0
 vd0 delay_in0 0 0
-vcs1 code_sel1 0 pwl(0 0 1170n 0 1170.1n {dvdd})
-vcs0 code_sel0 0 pwl(0 0 1160n 0 1160.1n {dvdd} 1170n {dvdd} 1170.1n 0 1180n 0 1180.1n {dvdd})
+vcs1 code_sel1 0 pwl(0 0 1275n 0 1275.1n {dvdd})
+vcs0 code_sel0 0 pwl(0 0 1265n 0 1265.1n {dvdd} 1275n {dvdd} 1275.1n 0 1285n 0 1285.1n {dvdd})
 
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
 xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trip0 trip1 trip2 trip3 trip4 ramp rowramp_core
-xctrl dvdd 0 clk rst_n start trim_load
++ trip0 trip1 trip2 trip3 trip4 ramp bias_good rowramp_core
+xctrl dvdd 0 clk rst_n bias_good start trim_load
 + trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 delay_load delay_in1 delay_in0
 + trip4 trip3 trip2 trip1 trip0 code_sel1 code_sel0
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
@@ -67,33 +67,33 @@ set num_threads=1
 save v(busy) v(cal_done) v(dvdd) v(avdd) i(vavdd) v(cal6) v(cal5) v(cal4) v(cal3) v(cal2) v(cal1) v(cal0)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(steer) v(ramp)
 + v(trip0) v(trip1) v(trip2) v(trip3)
-tran 50p 1200n
+tran 50p 1305n
 
 * conversion window of the pattern
-meas tran t_start when v(busy)=0.9 rise=1 td=680n
-meas tran t_end   when v(busy)=0.9 fall=1 td=680n
+meas tran t_start when v(busy)=0.9 rise=1 td=785n
+meas tran t_end   when v(busy)=0.9 fall=1 td=785n
 meas tran t_ref   when v(cal_done)=0.9 rise=1
 meas tran i_avg avg i(vavdd) from=t_start to=t_end
 
 * codes: each bit at its own read time
-meas tran v_d find v(dvdd) at=1150n
+meas tran v_d find v(dvdd) at=1255n
 meas tran v_a avg v(avdd) from=t_start to=t_end
 let th = 0.5*v_d
-meas tran r6 find v(cal6) at=1155n
-meas tran r5 find v(cal5) at=1155n
-meas tran r4 find v(cal4) at=1155n
-meas tran r3 find v(cal3) at=1155n
-meas tran r2 find v(cal2) at=1155n
-meas tran r1 find v(cal1) at=1155n
-meas tran r0 find v(cal0) at=1155n
+meas tran r6 find v(cal6) at=1260n
+meas tran r5 find v(cal5) at=1260n
+meas tran r4 find v(cal4) at=1260n
+meas tran r3 find v(cal3) at=1260n
+meas tran r2 find v(cal2) at=1260n
+meas tran r1 find v(cal1) at=1260n
+meas tran r0 find v(cal0) at=1260n
 let code_cal = (r6 gt th)*64 + (r5 gt th)*32 + (r4 gt th)*16 + (r3 gt th)*8 + (r2 gt th)*4 + (r1 gt th)*2 + (r0 gt th)
 
 let codes = vector(4)
 let at_times = vector(4)
-let at_times[0] = 1158n
-let at_times[1] = 1168n
-let at_times[2] = 1178n
-let at_times[3] = 1188n
+let at_times[0] = 1263n
+let at_times[1] = 1273n
+let at_times[2] = 1283n
+let at_times[3] = 1293n
 let k = 0
 repeat 4
   let tread = at_times[k]
@@ -123,7 +123,7 @@ end
 * enters code n at (2 + n) half-periods after the clock edge that raised
 * steer, which lies 50 ps before steer crosses half supply, and a trip
 * reaches the latch 20 ps after it crosses the bridge threshold.
-meas tran t_steer when v(steer)=0.9 rise=1 td=680n
+meas tran t_steer when v(steer)=0.9 rise=1 td=785n
 let t_arm = t_steer - 50p
 let th_trip = 0.6*v_d
 meas tran t_trip0 when v(trip0)=$&th_trip rise=1 td=$&t_arm
@@ -164,7 +164,7 @@ echo "code_ch2 = $&ch2"
 echo "code_ch3 = $&ch3"
 echo "code_cal = $&code_cal"
 echo "conversion_ns = $&conv_ns"
-if t_end < 1150n
+if t_end < 1255n
   echo "error_lsb = $&worst"
   echo "analog_power_mw = $&power"
 else

@@ -239,3 +239,90 @@ Each entry gives the run that now covers it.
      - The four sample gates are 2.5 um wide (worst 6.8 ns), and the
        comment gives the measured figures.
      - project row sample_settling at the five corners
+
+4 Review of the release candidate
+---------------------------------
+
+The release candidate was reviewed with the model, logic, flow and drawn
+integrator in place. The table below gives the findings repaired on the
+start-up, latching and reset, with the runs that show each repair. Every
+figure comes from `signoff sim` runs on the tree that carries the repair,
+at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - A trim strapped through reset was verified 112.5 ns after reset,
+       while the DAC output was 88 to 93% low.
+     - The reference raises bias_good once it has started, the DAC gate
+       line (now driven by a cascoded native follower) carries most of its
+       current, the supply has stopped rising and an analog timer has run.
+       The controller counts 16 cycles after it on every path, with the
+       first conversion's code on the DAC.
+     - project row ramp_current_settling: within 0.0015% at the five
+       corners after 1 us and 20 us supply ramps; logic_bench with no
+       listed miss; ctrl_loaded_half_off caught (153 failures); make
+       powerup (trim 60, reference 111, cal_done 7.03 us after the supply
+       ramp starts)
+   * - W2
+     - serious
+     - A trip during the latch clear release read 127, and a trip at the
+       read edge could read 0.
+     - The early flag samples after arming, the latches freeze when code
+       127 is entered and their contents are held 131 half-periods after
+       the steering edge.
+     - logic bench trip sweeps in 0.1 ns steps at the arming, early
+       sample, freeze and hold edges on every channel
+   * - W3
+     - serious
+     - rst_n had no synchroniser and the load pins fed edge detectors
+       directly.
+     - Reset synchroniser and two-flop synchronisers on trim_load,
+       delay_load and bias_good; the SDC bounds the pins into the first
+       flops and times recovery from the synchroniser.
+     - logic bench reset release in 0.1 ns steps over a cycle on three
+       paths; flow rows
+   * - W5
+     - serious
+     - Code 126 was missing at count delay 4.
+     - The delay register allows 1 and 2 half-periods; loads and starts
+       while busy are held.
+     - logic bench every code at both delays; model density at both
+       delays (dnl 0.030 LSB at tt)
+   * - W11
+     - moderate
+     - Setup was taken at ss_100C_1v60 and hold at one fast view.
+     - Setup at ss_n40C_1v60 and hold at both fast views, with counts and
+       latches restructured so that no arithmetic sits on a half-period
+       path.
+     - flow: setup +0.092 ns, hold +0.152 ns, no violation
+   * - P2
+     - serious
+     - Reading the codes a cycle later would move full scale to 330 ns.
+     - The code pins decode the held contents without a register.
+     - conversion_time 327.5 ns (calibrated bench); at ss_n40C_1v60 the
+       routed pins settle about 331 ns after the ramp starts, left open
+       (note "Controller: code pins past the conversion time")
+   * - P4
+     - serious
+     - The reference's start-up sense reads 'started' at a tenth of its
+       current.
+     - bias_good as under W1, low in the zero-current state and falling on
+       a supply dip below about 1.4 V.
+     - startup bench at the five corners and two ramps
+   * - P5
+     - serious
+     - A 3 us wait in every whole-circuit run would double CI.
+     - The analog timer sits before bias_good, so a bench that starts from
+       its operating point pays 16 cycles and the synchronisers. A
+       microsecond of the typ deck costs 98 CPU-seconds idle and 128
+       converting at its 50 ps step, and 36 and 60 at 250 ps.
+     - CI wall and CPU time

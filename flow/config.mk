@@ -12,22 +12,25 @@ export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # ORFS would read the ABC target from the SDC in the SDC's nanoseconds. The
-# target is the half period, because the count's falling-edge registers take
-# their arithmetic from rising-edge ones. Adders are left to ABC for the same
-# reason, since the mapped full adders are the slowest stages of that path.
+# target is the half period, because the paths between the two clock edges
+# and those into the trip latches have half a period.
 export ABC_CLOCK_PERIOD_IN_PS = 2500
-export ADDER_MAP_FILE        :=
 
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
-# The PDK has no views at the macro's 1.71 to 1.89 V and -20 to 85 C, so
-# both corners lie outside that range.
+# The kit has no views at the macro's 1.71 to 1.89 V and -20 to 85 C. Setup
+# is taken at 1.60 V, the nearest supply below 1.71 V with a view, where
+# ss_n40C_1v60 is slower than ss_100C_1v60. Hold is taken at both 1.95 V
+# views, above 1.89 V, because the hot one can be the faster for some
+# paths. The flow repairs the slow and the cold fast view, and rowramp.flow
+# times the hot fast view on the routed design as well.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_HOT_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # ----------------------------------------------------------------------------
 # Floorplan and placement

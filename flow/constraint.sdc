@@ -36,8 +36,10 @@ set_timing_derate -late  -net_delay  1.05
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-set chip_inputs  [get_ports {rst_n start trim_load trim_in[*] delay_load delay_in[*]}]
-set chip_outputs [get_ports {busy cal_done cal_fault cal_code[*] code0[*] code1[*] code2[*] code3[*]}]
+set chip_inputs  [get_ports {start trim_in[*] delay_in[*]}]
+set async_inputs [get_ports {rst_n bias_good trim_load delay_load}]
+set chip_outputs [get_ports {busy cal_done cal_fault}]
+set code_outputs [get_ports {cal_code[*] code0[*] code1[*] code2[*] code3[*]}]
 set core_outputs [get_ports {samp az sel ramp_reset steer half trim[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
@@ -48,22 +50,42 @@ set outside [at_mean_arrival clk]
 # chip side, a fifth of the period each way
 set_input_delay  {*}$outside -max 1.0 $chip_inputs
 set_input_delay  {*}$outside -min 0.1 $chip_inputs
+set_input_delay  {*}$outside -max 1.0 $async_inputs
+set_input_delay  {*}$outside -min 0.1 $async_inputs
 set_output_delay {*}$outside -max 1.0 $chip_outputs
 set_output_delay {*}$outside -min 0.0 $chip_outputs
 
+# The code pins are judged at the macro's edge, where the conversion ends.
+set_output_delay {*}$outside -max 0.0 $code_outputs
+set_output_delay {*}$outside -min 0.0 $code_outputs
+
 # The switch drivers and the trim DAC in the analog core have no registers.
-# Their controls must arrive within a half period, because the count takes
-# its first step on the opposite edge when the count-start delay is one.
+# Their controls must arrive within a half period, because at a count-start
+# delay of one the count starts on the falling edge after the steering edge.
 set_output_delay {*}$outside -max [expr {$period / 2}] $core_outputs
 set_output_delay {*}$outside -min 0.0 $core_outputs
 
 # ----------------------------------------------------------------------------
+# Asynchronous inputs
+# ----------------------------------------------------------------------------
+# rst_n reaches only the three flops of the reset synchroniser, and
+# trim_load, delay_load and bias_good only the first flop of their own
+# synchronisers. Those flops may go metastable, so the paths get no hold
+# check and only a bound of one period on the wire. Recovery and removal of
+# every other register are timed from reset_sync or reset_fall as ordinary
+# paths.
+set first_stages [get_cells {reset_meta* reset_sync* reset_fall* trim_load_meta* delay_load_meta* bias_meta*}]
+set_max_delay -ignore_clock_latency $period -from $async_inputs -to $first_stages
+set_false_path -hold -from $async_inputs -to $first_stages
+
+# ----------------------------------------------------------------------------
 # Count-start delay
 # ----------------------------------------------------------------------------
-# count_delay is loaded only while busy is low. steer is then low and holds
-# the count clear, and it rises at least 20 cycles later. The register's
+# delay_two, the count-start delay, is loaded only while the controller is
+# idle. armed and armed_fall are then low and hold the count and the freeze
+# flags clear, and steer rises at least 21 cycles later. The register's
 # paths are given four cycles.
-set delay_registers [get_cells count_delay*]
+set delay_registers [get_cells delay_two*]
 set_multicycle_path -setup 4 -from $delay_registers
 set_multicycle_path -hold  3 -from $delay_registers
 
@@ -79,15 +101,37 @@ set_multicycle_path -hold  3 -from $delay_registers
 set gray_registers [get_cells {lsb_rise* lsb_fall* upper_rise* upper_fall*}]
 set_max_delay -ignore_clock_latency [expr {$period / 2}] -from $gray_registers -to $trips
 
-# armed must release the latches before the earliest trip, which follows the
-# steering edge by at least the comparator delay (1.7 ns at ff_hot).
+# The freeze flag rises on the edge that enters code 127 and stops a latch
+# from taking a trip. A trip that races it reads 126 or 127 in either order
+# of arrival. The last trip that a latch can take therefore arrives within
+# this bound of the freeze edge.
+set freeze_registers [get_cells {freeze_rise* freeze_fall*}]
+set_max_delay -ignore_clock_latency [expr {$period / 2}] -from $freeze_registers -to $trips
+
+# armed releases the latch clear on the steering edge. A trip that rises
+# before the release is complete gives its latch no edge and must reach the
+# early flag, which takes the trip level on the next rising edge. This bound
+# and the one on the early flag below add up to less than that period.
 set_max_delay -ignore_clock_latency 1.5 -from [get_cells armed*] -to $trips
 
 # no hold check across either crossing
 set_false_path -hold -from [get_clocks clk] -to $trips
 
-# The sequencer reads the codes at the ramp end, at least 1.5 cycles after
-# the last trip that can change them, and the early flag samples the trip
-# level on the arming edge.
-set_max_delay -ignore_clock_latency $period -from $trips -to [get_clocks clk]
+# The latch contents are held on the falling edge 131 half-periods after
+# the steering edge, two half-periods after the freeze at count delay 2 and
+# three at delay 1. The freeze bound above and this one add up to the two
+# half-periods. The same bound takes the trip level to the early flag.
+set_max_delay -ignore_clock_latency [expr {$period / 2}] -from $trips -to [get_clocks clk]
 set_false_path -hold -from $trips -to [get_clocks clk]
+
+# ----------------------------------------------------------------------------
+# Code pins
+# ----------------------------------------------------------------------------
+# The code pins decode the contents held on the falling edge 131
+# half-periods after the steering edge, with no register after them. They
+# change only on that edge, and the chip reads them once busy falls, on the
+# rising edge 138 half-periods after the steering edge, 3.5 cycles after
+# the hold edge.
+set held_registers [get_cells {*held_hit* *held_early* *held_rise* *held_fall*}]
+set_multicycle_path -setup 4 -from $held_registers -to $code_outputs
+set_multicycle_path -hold  3 -from $held_registers -to $code_outputs

@@ -25,22 +25,31 @@ module logic_unit #(
   localparam real VCAL          = VBOT + 0.7;
   localparam int  TOP_CODE      = 127;
   localparam int  TARGET_CODE   = 112;
+  localparam int  FIRST_TRIAL   = 64;
   localparam int  TRIALS        = 7;
-  localparam int  WAIT_CYCLES   = 600;
   localparam int  STEER_HALVES  = 130;      // steer high 65 cycles, ramp_reset rises as it falls
-  localparam int  WATCH_HALVES  = 134;
+  localparam int  CLEAR_HALVES  = 132;      // latches clear
+  localparam int  READ_HALVES   = 134;      // the sequencer reads the codes
+  localparam int  WATCH_HALVES  = 136;      // both count domains clear by here
   localparam real EDGE_MARGIN   = 0.002;    // half-periods, trip to the nearest count edge
   localparam real SAMPLE_LAG    = 0.1;      // ns after a clock edge
   localparam int  RESET_EDGES   = 8;
   localparam int  RELEASE_EDGES = 40;
+  localparam int  LOAD_CYCLES   = 3;        // load pulses outlast the synchroniser
   localparam int  SEARCH_LIMIT  = 1500;     // cycles
   localparam int  CONVERT_LIMIT = 200;
   localparam int  RECORDS       = 64;
+  // Rising edges to the first steering edge: two synchroniser flops ahead
+  // of the edge that starts the settle count, then the count, one cycle to
+  // leave the wait, one to start and 21 to the steering edge.
+  localparam int  SYNC_CYCLES   = 2;
+  localparam int  START_CYCLES  = 23;
 
   // --------------------------------------------------------------------------
   // Converter
   // --------------------------------------------------------------------------
   logic       rst_n;
+  logic       bias_good  = 1'b1;
   logic       start      = 1'b0;
   logic       trim_load  = 1'b0;
   logic [6:0] trim_in    = '0;
@@ -63,25 +72,24 @@ module logic_unit #(
     .OFFSET         (OFFSET),
     .DECISION_DELAY (DECISION_DELAY)
   ) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in),
-    .delay_load(delay_load), .delay_in(delay_in),
+    .clk(clk), .rst_n(rst_n), .bias_good(bias_good), .start(start), .trim_load(trim_load),
+    .trim_in(trim_in), .delay_load(delay_load), .delay_in(delay_in),
     .vin0(vin[0]), .vin1(vin[1]), .vin2(vin[2]), .vin3(vin[3]), .vcal(VCAL), .vbot(VBOT),
     .samp(samp), .az(az), .sel(sel), .ramp_reset(ramp_reset), .steer(steer), .half(half),
     .trim(trim), .busy(busy), .cal_done(cal_done), .cal_fault(cal_fault), .cal_code(cal_code),
     .code0(code0), .code1(code1), .code2(code2), .code3(code3), .trip(trip), .ramp(ramp)
   );
 
+  int settle_cycles;
+  initial settle_cycles = dut.ctrl.SETTLE_CYCLES;
+
   // --------------------------------------------------------------------------
   // Checks
   // --------------------------------------------------------------------------
-  int checks [1:5] = '{0, 0, 0, 0, 0};
-  int failed [1:5] = '{0, 0, 0, 0, 0};
-  int unknown_outputs = 0;
-
   task automatic check(input int case_number, input bit passed, input string text);
-    checks[case_number]++;
+    logic_bench.checks[case_number]++;
     if (!passed) begin
-      failed[case_number]++;
+      logic_bench.failed[case_number]++;
       $display("FAIL %s, case %0d: %s", LABEL, case_number, text);
     end
   endtask
@@ -99,6 +107,12 @@ module logic_unit #(
     return 7'(n) ^ (7'(n) >> 1);
   endfunction
 
+  // first steering edge after the rising edge that first samples a changed
+  // bias_good or trim_load
+  function automatic real wait_time(input real first_edge_after);
+    return first_edge_after + (SYNC_CYCLES + START_CYCLES + settle_cycles) * 2 * HALF_PERIOD;
+  endfunction
+
   // --------------------------------------------------------------------------
   // Expected codes from the model's equation
   // --------------------------------------------------------------------------
@@ -113,10 +127,12 @@ module logic_unit #(
     return (RAMP_LAG + DECISION_DELAY + rise / slope_v_per_ns) / HALF_PERIOD;
   endfunction
 
+  // Code n is entered delay + n half-periods after the steering edge, and
+  // the count holds 127 from there. The model's channels cannot trip after
+  // the ramp ends, which also reads 127.
   function automatic int code_at(input real at, input int delay);
     int n;
     if (at < 0.0) return 0;
-    if (at >= STEER_HALVES) return TOP_CODE;
     n = int'($floor(at)) - delay;
     return n < 0 ? 0 : n > TOP_CODE ? TOP_CODE : n;
   endfunction
@@ -151,7 +167,7 @@ module logic_unit #(
   int plan_verify;
 
   task automatic plan_search(input int delay);
-    int  trial = 64;
+    int  trial = FIRST_TRIAL;
     int  kept;
     real at;
     for (int step = 0; step < TRIALS; step++) begin
@@ -172,19 +188,22 @@ module logic_unit #(
   // Steering edge monitor
   // --------------------------------------------------------------------------
   // Every conversion since reset is recorded. The half-unit cell must be off
-  // for the search trials and on at every other steering edge.
+  // for the search trials and on at every other steering edge. cal_code
+  // changes on the second rising edge after steer falls.
   int  conversions  = 0;
   int  trials_left  = TRIALS;
   int  expect_delay = 2;
   real released;
-  real first_steer;
+  real wait_from;
+  real wait_expected;
+  real record_steer [RECORDS];
   int  record_trim [RECORDS];
   int  record_code [RECORDS];
 
   always @(posedge steer) begin
     if (rst_n === 1'b1 && conversions < RECORDS) begin
-      if (conversions == 0) first_steer = $realtime;
-      record_trim[conversions] = trim;
+      record_steer[conversions] = $realtime;
+      record_trim[conversions]  = trim;
       check(4, half === (trials_left > 0 ? 1'b0 : 1'b1),
             $sformatf("half %b at the steering edge of conversion %0d after reset (trim %0d), expected %0d",
                       half, conversions + 1, trim, trials_left > 0 ? 0 : 1));
@@ -193,6 +212,7 @@ module logic_unit #(
   end
 
   always @(negedge steer) begin
+    repeat (2) @(posedge clk);
     #(SAMPLE_LAG);
     if (rst_n === 1'b1 && conversions < RECORDS) begin
       record_code[conversions] = cal_code;
@@ -204,21 +224,29 @@ module logic_unit #(
   // Gray count monitor
   // --------------------------------------------------------------------------
   // The count is read just after every clock edge from the steering edge on,
-  // against the bench's own count_delay. A reset during the ramp drops the
-  // conversion.
+  // against the bench's own count_delay. It must hold 127 until the latches
+  // clear and then return to 0 one bit at a time. A reset during the ramp
+  // drops the conversion.
+  // the bits of the domain that does not own them stay 0
+  function automatic logic [6:0] count_now();
+    return {dut.ctrl.upper_rise | dut.ctrl.upper_fall, dut.ctrl.lsb_rise | dut.ctrl.lsb_fall};
+  endfunction
+
   always @(posedge steer) begin : watch_count
     logic [6:0] previous, present, expected, change;
     int         delay, wrong, first_wrong, jumps, first_jump, steps;
     bit         counting, allowed;
     logic [6:0] wrong_seen, wrong_expected, jump_from, jump_to;
     bit         dropped;
+    int         frozen_wrong, first_frozen_wrong;
     if (rst_n === 1'b1) begin
-      delay   = expect_delay;
-      wrong   = 0;
-      jumps   = 0;
+      delay        = expect_delay;
+      wrong        = 0;
+      jumps        = 0;
+      frozen_wrong = 0;
       dropped = 1'b0;
       #(SAMPLE_LAG);
-      previous = dut.ctrl.gray;
+      previous = count_now();
       for (int halves = 0; halves <= WATCH_HALVES && !dropped; halves++) begin
         if (halves > 0) begin
           @(clk);
@@ -227,9 +255,15 @@ module logic_unit #(
         if (rst_n !== 1'b1) begin
           dropped = 1'b1;
         end else begin
-          present = dut.ctrl.gray;
-          if (halves <= STEER_HALVES || halves > STEER_HALVES + 1) begin
-            expected = (halves <= delay || halves > STEER_HALVES) ? 7'd0
+          present = count_now();
+          // the latches freeze with the step into code 127
+          if (halves <= CLEAR_HALVES
+              && (dut.ctrl.freeze_rise | dut.ctrl.freeze_fall) !== (halves >= delay + TOP_CODE ? 1'b1 : 1'b0)) begin
+            if (frozen_wrong == 0) first_frozen_wrong = halves;
+            frozen_wrong++;
+          end
+          if (halves <= CLEAR_HALVES || halves == WATCH_HALVES) begin
+            expected = (halves <= delay || halves == WATCH_HALVES) ? 7'd0
                      : gray_of(halves - delay > TOP_CODE ? TOP_CODE : halves - delay);
             if (present !== expected) begin
               if (wrong == 0) begin
@@ -242,9 +276,10 @@ module logic_unit #(
           end
           if (halves > 0) begin
             change   = present ^ previous;
-            steps    = $countones(change);
-            counting = halves > delay && halves - delay <= TOP_CODE && halves <= STEER_HALVES;
-            if (halves > STEER_HALVES) allowed = steps <= 1;
+            steps    = 0;
+            for (int i = 0; i < 7; i++) steps += change[i];
+            counting = halves > delay && halves - delay <= TOP_CODE;
+            if (halves > CLEAR_HALVES) allowed = steps <= 1;
             else if (counting)         allowed = steps == 1;
             else                       allowed = steps == 0;
             if (!allowed) begin
@@ -263,6 +298,9 @@ module logic_unit #(
         check(1, wrong == 0,
               $sformatf("count_delay %0d: count read %07b at half-period %0d after the steering edge, expected %07b (%0d half-periods wrong)",
                         delay, wrong_seen, first_wrong, wrong_expected, wrong));
+        check(1, frozen_wrong == 0,
+              $sformatf("count_delay %0d: freeze flag wrong at half-period %0d after the steering edge, expected high from %0d on (%0d half-periods wrong)",
+                        delay, first_frozen_wrong, delay + TOP_CODE, frozen_wrong));
         check(1, jumps == 0,
               $sformatf("count_delay %0d: %07b to %07b at half-period %0d, expected one bit on each counting edge and none elsewhere (%0d edges wrong)",
                         delay, jump_from, jump_to, first_jump, jumps));
@@ -277,7 +315,7 @@ module logic_unit #(
     for (int edge_number = 0; edge_number < edges; edge_number++) begin
       @(clk);
       #(SAMPLE_LAG);
-      unknown_outputs += count_unknown();
+      logic_bench.unknown_outputs += count_unknown();
     end
   endtask
 
@@ -287,23 +325,45 @@ module logic_unit #(
     #(0.7);
     rst_n = 1'b0;
     #(SAMPLE_LAG);
-    unknown_outputs += count_unknown();
+    logic_bench.unknown_outputs += count_unknown();
+  endtask
+
+  task automatic clear_records(input int trials);
+    conversions  = 0;
+    trials_left  = trials;
+    expect_delay = 2;
   endtask
 
   task automatic release_reset(input int trials);
     reset_outputs_known(RESET_EDGES);
     @(negedge clk);
-    conversions  = 0;
-    trials_left  = trials;
-    expect_delay = 2;
-    released     = $realtime;
-    rst_n        = 1'b1;
+    clear_records(trials);
+    released      = $realtime;
+    wait_from     = released;
+    // two reset synchroniser flops ahead of the input synchronisers
+    wait_expected = wait_time(released + HALF_PERIOD + 2 * 2 * HALF_PERIOD) - released;
+    rst_n         = 1'b1;
     reset_outputs_known(RELEASE_EDGES);
   endtask
 
   task automatic reset_and_release(input int trials);
     assert_reset();
     release_reset(trials);
+  endtask
+
+  // bias_good raised on a falling edge; the wait counts from there
+  task automatic raise_bias();
+    @(negedge clk);
+    bias_good     = 1'b1;
+    wait_from     = $realtime;
+    wait_expected = wait_time($realtime + HALF_PERIOD) - $realtime;
+  endtask
+
+  // A start-up interrupted at the rising edge that reads the codes counts
+  // its wait from that edge, because the first trial's code is set there.
+  task automatic wait_from_edge(input real edge_time);
+    wait_from     = edge_time;
+    wait_expected = (START_CYCLES + settle_cycles) * 2 * HALF_PERIOD;
   endtask
 
   task automatic wait_ready(input int limit, output bit ready);
@@ -315,9 +375,34 @@ module logic_unit #(
     end
   endtask
 
+  task automatic wait_conversions(input int count, input int limit, output bit reached);
+    reached = 1'b0;
+    for (int cycle = 0; cycle < limit && !reached; cycle++) begin
+      @(posedge clk);
+      #(SAMPLE_LAG);
+      reached = conversions >= count;
+    end
+  endtask
+
   task automatic pulse_start();
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
+  endtask
+
+  task automatic pulse_trim_load(input int value);
+    @(negedge clk);
+    trim_in   = 7'(value);
+    trim_load = 1'b1;
+    repeat (LOAD_CYCLES) @(negedge clk);
+    trim_load = 1'b0;
+  endtask
+
+  task automatic pulse_delay_load(input int pins);
+    @(negedge clk);
+    delay_in   = 2'(pins);
+    delay_load = 1'b1;
+    repeat (LOAD_CYCLES) @(negedge clk);
+    delay_load = 1'b0;
   endtask
 
   task automatic convert(input int case_number, input string what);
@@ -327,16 +412,15 @@ module logic_unit #(
     check(case_number, ready, $sformatf("%s: busy still high %0d cycles after start", what, CONVERT_LIMIT));
   endtask
 
+  // a load while idle is applied on the cycle after the synchroniser
   task automatic load_delay(input int delay);
-    @(negedge clk);
-    delay_in   = 2'(delay - 1);
-    delay_load = 1'b1;
-    @(negedge clk) delay_load = 1'b0;
+    pulse_delay_load(delay - 1);
+    repeat (2) @(negedge clk);
     expect_delay = delay;
   endtask
 
   task automatic check_delay_register(input int expected, input string what);
-    check(1, dut.ctrl.count_delay === 3'(expected),
+    check(1, dut.ctrl.count_delay === 2'(expected),
           $sformatf("%s: count_delay %0d, expected %0d", what, dut.ctrl.count_delay, expected));
   endtask
 
@@ -359,41 +443,50 @@ module logic_unit #(
     end
   endtask
 
-  // The search from reset against the bench's own search on the equation.
-  task automatic check_search(input string what);
-    bit ready;
+  task automatic check_first_steer(input int case_number, input int index, input string what);
+    real measured;
+    measured = record_steer[index] - wait_from;
+    check(case_number, conversions > index && measured > wait_expected - 0.01 && measured < wait_expected + 0.01,
+          $sformatf("%s: steering edge %.1f ns after the wait began, expected %.1f ns (settle count %0d)", what,
+                    measured, wait_expected, settle_cycles));
+  endtask
+
+  // The search against the bench's own search on the equation, the records
+  // from index first on.
+  task automatic check_plan(input int case_number, input int first, input string what);
     bit fault;
     int steps;
+    check(case_number, conversions == first + TRIALS + 1,
+          $sformatf("%s: %0d conversions up to cal_done, expected %0d trials and a verify", what,
+                    conversions - first, TRIALS + 1));
+    steps = conversions - first < TRIALS ? conversions - first : TRIALS;
+    for (int step = 0; step < steps; step++) begin
+      check(case_number, record_trim[first + step] == plan_trim[step],
+            $sformatf("%s: trial %0d at trim %0d, expected %0d", what, step + 1, record_trim[first + step],
+                      plan_trim[step]));
+      check(case_number, record_code[first + step] == plan_code[step],
+            $sformatf("%s: trial %0d at trim %0d read %0d, expected %0d", what, step + 1,
+                      record_trim[first + step], record_code[first + step], plan_code[step]));
+    end
+    check_first_steer(case_number, first, what);
+    fault = plan_final == 0 || plan_final == TOP_CODE;
+    check(case_number, trim === 7'(plan_final), $sformatf("%s: trim %0d, expected %0d", what, trim, plan_final));
+    check(case_number, cal_code === 7'(plan_verify), $sformatf("%s: cal_code %0d, expected %0d", what, cal_code, plan_verify));
+    check(case_number, cal_fault === fault, $sformatf("%s: cal_fault %b, expected %b", what, cal_fault, fault));
+  endtask
+
+  task automatic check_search(input string what);
+    bit ready;
     plan_search(2);
     wait_ready(SEARCH_LIMIT, ready);
     check(3, ready, $sformatf("%s: cal_done not set %0d cycles after reset", what, SEARCH_LIMIT));
-    check(3, conversions == TRIALS + 1,
-          $sformatf("%s: %0d conversions up to cal_done, expected %0d trials and a verify", what, conversions, TRIALS + 1));
-    steps = conversions < TRIALS ? conversions : TRIALS;
-    for (int step = 0; step < steps; step++) begin
-      check(3, record_trim[step] == plan_trim[step],
-            $sformatf("%s: trial %0d at trim %0d, expected %0d", what, step + 1, record_trim[step], plan_trim[step]));
-      check(3, record_code[step] == plan_code[step],
-            $sformatf("%s: trial %0d at trim %0d read %0d, expected %0d", what, step + 1, record_trim[step],
-                      record_code[step], plan_code[step]));
-    end
-    check(3, first_steer - released >= WAIT_CYCLES * 2 * HALF_PERIOD,
-          $sformatf("%s: first steering edge %.1f ns after reset, expected the %0d-cycle wait first", what,
-                    first_steer - released, WAIT_CYCLES));
-    fault = plan_final == 0 || plan_final == TOP_CODE;
-    check(3, trim === 7'(plan_final), $sformatf("%s: trim %0d, expected %0d", what, trim, plan_final));
-    check(3, cal_code === 7'(plan_verify), $sformatf("%s: cal_code %0d, expected %0d", what, cal_code, plan_verify));
-    check(3, cal_fault === fault, $sformatf("%s: cal_fault %b, expected %b", what, cal_fault, fault));
+    check_plan(3, 0, what);
   endtask
 
   // trim_load raised while idle; the verify conversion reads the reference
   task automatic load_trim(input int case_number, input int value, input string what);
     bit ready;
-    @(negedge clk);
-    trim_in   = 7'(value);
-    trim_load = 1'b1;
-    repeat (2) @(negedge clk);
-    trim_load = 1'b0;
+    pulse_trim_load(value);
     wait_ready(CONVERT_LIMIT, ready);
     check(case_number, ready, $sformatf("%s: cal_done not set after the load", what));
     check(case_number, trim === 7'(value), $sformatf("%s: trim %0d, expected %0d", what, trim, value));
@@ -438,24 +531,23 @@ module logic_unit #(
     check_search("search from reset");
   endtask
 
-  // Count and codes at every count_delay, and loads while busy
+  // Count and codes at every count_delay, and delay loads while busy
   task automatic run_count();
     int loaded = 70;
     reset_and_release(TRIALS);
     check_delay_register(2, "after reset");
 
-    // load during the start-up wait
-    @(negedge clk);
-    delay_in   = 2'd3;
-    delay_load = 1'b1;
-    @(negedge clk) delay_load = 1'b0;
+    // load during the start-up wait, held until the search ends
+    pulse_delay_load(0);
     check(1, busy === 1'b1, "busy low during the start-up wait");
-    check_delay_register(2, "delay_load while busy in the start-up wait");
-
-    check_search("search from reset");
+    check_delay_register(2, "delay_load in the start-up wait");
+    check_search("search from reset with a delay load held");
+    repeat (2) @(negedge clk);
+    check_delay_register(1, "delay_load held through the search");
+    expect_delay = 1;
     load_trim(4, loaded, "trim_load after the search");
 
-    for (int delay = 1; delay <= 4; delay++) begin
+    for (int delay = 1; delay <= 2; delay++) begin
       load_delay(delay);
       check_delay_register(delay, "delay_load while idle");
       convert_ends(loaded, $sformatf("count_delay %0d, end codes", delay));
@@ -463,34 +555,86 @@ module logic_unit #(
       convert_at(loaded, 2.5, 100.5, 126.5, 127.5, $sformatf("count_delay %0d, top codes", delay));
     end
 
+    // delay_in 2 and 3 give the longest delay
+    for (int pins = 2; pins <= 3; pins++) begin
+      load_delay(1);
+      pulse_delay_load(pins);
+      repeat (2) @(negedge clk);
+      expect_delay = 2;
+      check_delay_register(2, $sformatf("delay_in %0d", pins));
+      convert_at(loaded, 0.5, 64.5, 126.5, 127.5, $sformatf("delay_in %0d, codes", pins));
+    end
+
     // load during the ramp
     fork
-      convert(1, "conversion with a load in the ramp");
+      convert(1, "conversion with a delay load in the ramp");
       begin
         @(posedge steer);
         repeat (20) @(negedge clk);
-        delay_in   = 2'd0;
-        delay_load = 1'b1;
-        @(negedge clk) delay_load = 1'b0;
+        pulse_delay_load(0);
+        @(negedge steer);
+        check_delay_register(2, "delay_load in the ramp, at the end of that ramp");
       end
     join
-    check_delay_register(4, "delay_load during the ramp");
+    repeat (2) @(negedge clk);
+    check_delay_register(1, "delay_load in the ramp, after that conversion");
+    expect_delay = 1;
+    convert_at(loaded, 10.5, 50.5, 90.5, 120.5, "count_delay 1 after a load in the ramp");
 
     // load after steer falls, with busy still high
     fork
-      convert(1, "conversion with a load in recovery");
+      convert(1, "conversion with a delay load in recovery");
       begin
         @(negedge steer);
         @(negedge clk);
         check(1, busy === 1'b1, "busy low in the recovery cycles");
-        delay_in   = 2'd0;
+        delay_in   = 2'd3;
         delay_load = 1'b1;
-        @(negedge clk) delay_load = 1'b0;
+        repeat (LOAD_CYCLES) @(negedge clk);
+        delay_load = 1'b0;
+      end
+      begin
+        @(posedge dut.ctrl.delay_event);
+        check(1, busy === 1'b1 && dut.ctrl.count_delay === 2'd1,
+              $sformatf("delay_load in recovery: busy %b count_delay %0d as the load arrives, expected 1 and 1",
+                        busy, dut.ctrl.count_delay));
       end
     join
-    check_delay_register(4, "delay_load in recovery while busy");
-    load_delay(4);
-    convert_at(loaded, 10.5, 50.5, 90.5, 120.5, "count_delay 4 after the loads while busy");
+    repeat (2) @(negedge clk);
+    check_delay_register(2, "delay_load in recovery, after that conversion");
+    expect_delay = 2;
+    convert_at(loaded, 10.5, 50.5, 90.5, 120.5, "count_delay 2 after a load in recovery");
+  endtask
+
+  // Every code at one count delay, on the searched trim, loaded from pins
+  task automatic run_every_code(input int pins, input int delay);
+    bit seen [TOP_CODE + 1];
+    int missing = 0;
+    int first_missing = -1;
+    reset_and_release(TRIALS);
+    check_search("search before the code sweep");
+    pulse_delay_load(pins);
+    repeat (2) @(negedge clk);
+    expect_delay = delay;
+    check_delay_register(delay, $sformatf("delay_in %0d before the code sweep", pins));
+    for (int code = 0; code <= TOP_CODE; code++) seen[code] = 1'b0;
+    for (int base = 0; base < 32; base++) begin
+      convert_at(plan_final, base + 0.5, base + 32.5, base + 64.5, base + 96.5,
+                 $sformatf("count_delay %0d, codes %0d, %0d, %0d and %0d", delay, base, base + 32, base + 64,
+                           base + 96));
+      seen[code0] = 1'b1;
+      seen[code1] = 1'b1;
+      seen[code2] = 1'b1;
+      seen[code3] = 1'b1;
+    end
+    for (int code = 0; code <= TOP_CODE; code++) begin
+      if (!seen[code]) begin
+        if (missing == 0) first_missing = code;
+        missing++;
+      end
+    end
+    check(2, missing == 0, $sformatf("count_delay %0d: %0d codes never read, the first %0d", delay, missing,
+                                     first_missing));
   endtask
 
   task automatic check_strapped_start(input int strapped);
@@ -503,9 +647,7 @@ module logic_unit #(
     check(4, cal_code === 7'(expected_code(VCAL - VBOT, strapped, 1'b1, 2)),
           $sformatf("trim_load held through reset: verify read %0d, expected %0d", cal_code,
                     expected_code(VCAL - VBOT, strapped, 1'b1, 2)));
-    check(3, first_steer - released >= WAIT_CYCLES * 2 * HALF_PERIOD,
-          $sformatf("trim_load held through reset: first steering edge %.1f ns after reset, expected the %0d-cycle wait first",
-                    first_steer - released, WAIT_CYCLES));
+    check_first_steer(3, 0, "trim_load held through reset");
   endtask
 
   // trim strapped high through reset, then a second load
@@ -534,8 +676,8 @@ module logic_unit #(
 
     // A reset during the ramp must clear every output and start a fresh
     // search with count_delay back at 2.
-    load_delay(4);
-    check_delay_register(4, "delay_load while idle");
+    load_delay(1);
+    check_delay_register(1, "delay_load while idle");
     convert_at(searched, 3.5, 40.5, 90.5, 126.5, "conversion before the reset");
     pulse_start();
     @(posedge steer);
@@ -544,17 +686,16 @@ module logic_unit #(
     check(5, {samp, az, sel, ramp_reset, steer, half, busy, cal_done, cal_fault} === 9'b110100100,
           $sformatf("reset in the ramp: samp az sel ramp_reset steer half busy cal_done cal_fault %b, expected 110100100",
                     {samp, az, sel, ramp_reset, steer, half, busy, cal_done, cal_fault}));
-    check(5, {trim, cal_code, code0, code1, code2, code3} === '0,
-          $sformatf("reset in the ramp: trim %0d cal_code %0d codes %0d %0d %0d %0d, expected all 0", trim,
-                    cal_code, code0, code1, code2, code3));
+    check(5, trim === 7'(FIRST_TRIAL) && {cal_code, code0, code1, code2, code3} === '0,
+          $sformatf("reset in the ramp: trim %0d cal_code %0d codes %0d %0d %0d %0d, expected trim %0d and codes 0",
+                    trim, cal_code, code0, code1, code2, code3, FIRST_TRIAL));
     release_reset(TRIALS);
     check_delay_register(2, "after a reset in the ramp");
     check(5, busy === 1'b1 && cal_done === 1'b0,
           $sformatf("after a reset in the ramp: busy %b cal_done %b, expected a fresh search", busy, cal_done));
     check_search("search after a reset in the ramp");
 
-    // trim_load rises during a conversion and is held past its end. The RTL
-    // takes a rising edge of trim_load at any time after reset, so the
+    // trim_load rises during a conversion and is held past its end. The
     // conversion must finish at the searched trim and a verify conversion at
     // the loaded trim must follow, the half-unit cell on.
     set_inputs(input_for(expect_delay + 12.5, searched, 1'b1), input_for(expect_delay + 33.5, searched, 1'b1),
@@ -586,6 +727,337 @@ module logic_unit #(
           $sformatf("trim_load during a conversion: cal_done %b cal_fault %b, expected 1 and 0", cal_done, cal_fault));
   endtask
 
+  // A start and a trim load during the search are held and served in that
+  // order once it ends, the load first.
+  task automatic run_held(input int loaded);
+    bit reached, ready;
+    reset_and_release(TRIALS);
+    plan_search(2);
+    set_inputs(input_for(expect_delay + 7.5, loaded, 1'b1), input_for(expect_delay + 48.5, loaded, 1'b1),
+               input_for(expect_delay + 81.5, loaded, 1'b1), input_for(expect_delay + 119.5, loaded, 1'b1));
+    wait_conversions(2, SEARCH_LIMIT, reached);
+    pulse_start();
+    wait_conversions(4, SEARCH_LIMIT, reached);
+    pulse_trim_load(loaded);
+    wait_conversions(TRIALS + 1, SEARCH_LIMIT, reached);
+    check(5, reached && cal_done === 1'b1,
+          $sformatf("start and trim_load in the search: cal_done %b after %0d conversions", cal_done, conversions));
+    check_plan(5, 0, "search with a start and a trim load held");
+    wait_conversions(TRIALS + 3, CONVERT_LIMIT * 3, reached);
+    wait_ready(CONVERT_LIMIT, ready);
+    check(5, ready && conversions == TRIALS + 3,
+          $sformatf("start and trim_load in the search: %0d conversions after it, expected a verify and a conversion",
+                    conversions - TRIALS - 1));
+    check(5, record_trim[TRIALS + 1] == loaded && record_trim[TRIALS + 2] == loaded,
+          $sformatf("start and trim_load in the search: trims %0d and %0d after it, expected %0d twice",
+                    record_trim[TRIALS + 1], record_trim[TRIALS + 2], loaded));
+    check(5, trim === 7'(loaded) && cal_fault === 1'b0 && cal_code === 7'(expected_code(VCAL - VBOT, loaded, 1'b1, 2)),
+          $sformatf("start and trim_load in the search: trim %0d cal_fault %b cal_code %0d, expected %0d, 0, %0d",
+                    trim, cal_fault, cal_code, loaded, expected_code(VCAL - VBOT, loaded, 1'b1, 2)));
+    check_codes(5, loaded, "start held through the search");
+  endtask
+
+  // cal_done must stay low until count conversions have been read
+  task automatic watch_cal_done(input int count, output bit early);
+    early = 1'b0;
+    for (int cycle = 0; cycle < SEARCH_LIMIT * 2 && conversions < count; cycle++) begin
+      @(posedge clk);
+      #(SAMPLE_LAG);
+      if (conversions < count - 1 && cal_done !== 1'b0) early = 1'b1;
+    end
+  endtask
+
+  task automatic run_bias(input int loaded);
+    bit reached, ready, early;
+    int first;
+
+    // bias_good low from reset: nothing converts, and a start is held
+    bias_good = 1'b0;
+    reset_and_release(TRIALS);
+    plan_search(2);
+    pulse_start();
+    repeat (400) @(negedge clk);
+    check(7, conversions == 0 && cal_done === 1'b0 && busy === 1'b1,
+          $sformatf("bias_good low for 2 us after reset: %0d conversions, cal_done %b, busy %b, expected none, 0, 1",
+                    conversions, cal_done, busy));
+    set_inputs(input_for(expect_delay + 30.5, plan_final, 1'b1), input_for(expect_delay + 60.5, plan_final, 1'b1),
+               input_for(expect_delay + 90.5, plan_final, 1'b1), input_for(expect_delay + 124.5, plan_final, 1'b1));
+    raise_bias();
+    wait_conversions(TRIALS + 1, SEARCH_LIMIT, reached);
+    check_plan(7, 0, "search after bias_good rose");
+    wait_conversions(TRIALS + 2, CONVERT_LIMIT, reached);
+    wait_ready(CONVERT_LIMIT, ready);
+    check(7, ready && conversions == TRIALS + 2,
+          $sformatf("start while bias_good was low: %0d conversions after the search, expected 1", conversions - TRIALS - 1));
+    check_codes(7, plan_final, "start held through the wait and the search");
+
+    // bias_good falls in the wait, 10 cycles after the release
+    fork
+      reset_and_release(TRIALS);
+      begin
+        @(posedge rst_n);
+        repeat (10) @(negedge clk);
+        bias_good = 1'b0;
+        repeat (5) @(negedge clk);
+        raise_bias();
+      end
+    join
+    wait_ready(SEARCH_LIMIT, ready);
+    check(7, ready, "bias_good low in the wait: cal_done not set");
+    check_plan(7, 0, "bias_good low for 5 cycles in the wait");
+
+    // bias_good falls in the third trial: that trial ends, then the wait and
+    // a whole search follow
+    reset_and_release(TRIALS);
+    wait_conversions(2, SEARCH_LIMIT, reached);
+    @(posedge steer);
+    repeat (20) @(negedge clk);
+    bias_good   = 1'b0;
+    trials_left = TRIALS;
+    repeat (10) @(negedge clk);
+    bias_good = 1'b1;
+    wait_conversions(3, CONVERT_LIMIT, reached);
+    wait_from_edge(record_steer[2] + READ_HALVES * HALF_PERIOD);
+    watch_cal_done(3 + TRIALS + 1, early);
+    wait_ready(CONVERT_LIMIT, ready);
+    check(7, ready && !early, $sformatf("bias_good low in the search: ready %b, cal_done early %b, expected 1 and 0",
+                                        ready, early));
+    check_plan(7, 3, "search repeated after bias_good fell in trial 3");
+
+    // after cal_done, a start waits until the bias has settled
+    @(negedge clk) bias_good = 1'b0;
+    repeat (10) @(negedge clk);
+    first = conversions;
+    pulse_start();
+    repeat (100) @(negedge clk);
+    check(7, conversions == first && steer === 1'b0,
+          $sformatf("start with bias_good low: %0d conversions, steer %b, expected none", conversions - first, steer));
+    raise_bias();
+    wait_conversions(first + 1, CONVERT_LIMIT * 2, reached);
+    wait_ready(CONVERT_LIMIT, ready);
+    check(7, ready && conversions == first + 1,
+          $sformatf("start held for the bias: %0d conversions, expected 1", conversions - first));
+    check_first_steer(7, first, "start held until the bias settled");
+    check_codes(7, plan_final, "start held until the bias settled");
+
+    // bias_good falls in the verify of a loaded trim, which then runs again
+    first = conversions;
+    pulse_trim_load(loaded);
+    @(posedge steer);
+    repeat (20) @(negedge clk);
+    bias_good = 1'b0;
+    repeat (10) @(negedge clk);
+    bias_good = 1'b1;
+    wait_conversions(first + 1, CONVERT_LIMIT, reached);
+    wait_from_edge(record_steer[first] + READ_HALVES * HALF_PERIOD);
+    watch_cal_done(first + 2, early);
+    wait_ready(CONVERT_LIMIT, ready);
+    check(7, ready && !early && conversions == first + 2,
+          $sformatf("bias_good low in a verify: ready %b, cal_done early %b, %0d conversions, expected 1, 0, 2",
+                    ready, early, conversions - first));
+    check_first_steer(7, first + 1, "verify repeated after bias_good fell in it");
+    check(7, trim === 7'(loaded) && cal_fault === 1'b0 && cal_code === 7'(expected_code(VCAL - VBOT, loaded, 1'b1, 2)),
+          $sformatf("verify repeated: trim %0d cal_fault %b cal_code %0d, expected %0d, 0, %0d", trim, cal_fault,
+                    cal_code, loaded, expected_code(VCAL - VBOT, loaded, 1'b1, 2)));
+  endtask
+
+  // Reset released 0 to 4.9 ns after a rising edge, in 0.1 ns steps. Path 0
+  // searches, path 1 straps trim_load through reset and path 2 loads the
+  // trim 10 cycles after the edge.
+  task automatic run_release_sweep(input int path, input int first, input int last, input int value);
+    string names [3] = '{"searched", "strapped", "loaded in the wait"};
+    real   edge_time, measured, expected;
+    bit    ready, on_time;
+    int    expect_trim, expect_code;
+    if (path == 0) plan_search(2);
+    expect_trim = path == 0 ? plan_final : value;
+    expect_code = path == 0 ? plan_verify : expected_code(VCAL - VBOT, value, 1'b1, 2);
+    for (int step = first; step <= last; step++) begin
+      trim_in   = 7'(value);
+      trim_load = path == 1;
+      assert_reset();
+      repeat (RESET_EDGES) @(negedge clk);
+      @(posedge clk);
+      edge_time = $realtime;
+      #(0.1 * step);
+      clear_records(path == 0 ? TRIALS : 0);
+      released = $realtime;
+      rst_n    = 1'b1;
+      if (path == 2) begin
+        while ($realtime < edge_time + 9 * 2 * HALF_PERIOD) @(negedge clk);
+        trim_load = 1'b1;
+        repeat (LOAD_CYCLES) @(negedge clk);
+        trim_load = 1'b0;
+      end
+      wait_ready(SEARCH_LIMIT, ready);
+      measured = record_steer[0] - edge_time;
+      expected = path == 2 ? wait_time(10 * 2 * HALF_PERIOD) : wait_time(3 * 2 * HALF_PERIOD);
+      // released on the edge itself, the synchroniser may take that edge
+      on_time  = measured > expected - 0.01 && measured < expected + 0.01
+              || step == 0 && path != 2 && measured > expected - 2 * HALF_PERIOD - 0.01
+                                        && measured < expected - 2 * HALF_PERIOD + 0.01;
+      check(8, ready && on_time && conversions == (path == 0 ? TRIALS + 1 : 1)
+               && trim === 7'(expect_trim) && cal_code === 7'(expect_code) && cal_fault === (path == 0 && (expect_trim == 0 || expect_trim == TOP_CODE)),
+            $sformatf("%s, reset released %.1f ns after a rising edge: ready %b, steering edge %.1f ns after it (expected %.1f), %0d conversions, trim %0d, cal_code %0d, cal_fault %b; expected trim %0d, cal_code %0d",
+                      names[path], 0.1 * step, ready, measured, expected, conversions, trim, cal_code, cal_fault,
+                      expect_trim, expect_code));
+      trim_load = 1'b0;
+    end
+  endtask
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Controller alone, with trips driven at set times
+// ----------------------------------------------------------------------------
+// EDGE picks the edge that the trips are swept across: 0 arming (steering
+// edge), 1 early sample, 2 freeze (entry of code 127), 3 code register.
+module sweep_unit #(
+  parameter string LABEL = "arming edge",
+  parameter int    EDGE  = 0
+) (
+  input logic clk
+);
+
+  localparam real HALF_PERIOD  = 2.5;    // ns
+  localparam int  TOP_CODE     = 127;
+  localparam int  REGISTER_AT  = 131;    // half-periods after the steering edge
+  localparam int  TRIP_END     = 136;    // trips fall after the latches clear
+  localparam int  OFFSETS      = 21;
+  localparam real STEP         = 0.1;    // ns
+  localparam real SELECT_LEAD  = 10.0;   // ns, select rises two cycles before steer
+  localparam real RACE         = 0.002;  // half-periods either side of an edge
+  localparam int  STRAPPED     = 60;
+  localparam int  READY_LIMIT  = 2000;   // cycles
+
+  logic       rst_n      = 1'b0;
+  logic       bias_good  = 1'b1;
+  logic       start      = 1'b0;
+  logic       trim_load  = 1'b1;
+  logic [6:0] trim_in    = 7'(STRAPPED);
+  logic       delay_load = 1'b0;
+  logic [1:0] delay_in   = '0;
+  logic [4:0] trip       = '0;
+
+  logic       samp, az, sel, ramp_reset, steer, half;
+  logic [6:0] trim, cal_code, code0, code1, code2, code3;
+  logic       busy, cal_done, cal_fault;
+
+  rowramp_ctrl ctrl (
+    .clk(clk), .rst_n(rst_n), .bias_good(bias_good), .start(start), .trim_load(trim_load),
+    .trim_in(trim_in), .delay_load(delay_load), .delay_in(delay_in), .trip(trip),
+    .samp(samp), .az(az), .sel(sel), .ramp_reset(ramp_reset), .steer(steer), .half(half),
+    .trim(trim), .busy(busy), .cal_done(cal_done), .cal_fault(cal_fault), .cal_code(cal_code),
+    .code0(code0), .code1(code1), .code2(code2), .code3(code3)
+  );
+
+  task automatic check(input bit passed, input string text);
+    logic_bench.checks[6]++;
+    if (!passed) begin
+      logic_bench.failed[6]++;
+      $display("FAIL %s, case 6: %s", LABEL, text);
+    end
+  endtask
+
+  function automatic int code_at(input real at, input int delay);
+    int n;
+    if (at < 0.0) return 0;
+    n = int'($floor(at)) - delay;
+    return n < 0 ? 0 : n > TOP_CODE ? TOP_CODE : n;
+  endfunction
+
+  function automatic real edge_at(input int delay);
+    case (EDGE)
+      0:       return 0.0;
+      1:       return 2.0;
+      2:       return delay + TOP_CODE;
+      default: return REGISTER_AT;
+    endcase
+  endfunction
+
+  real steer_seen;
+  always @(posedge steer) steer_seen = $realtime;
+
+  task automatic wait_idle(output bit ready);
+    ready = 1'b0;
+    for (int cycle = 0; cycle < READY_LIMIT && !ready; cycle++) begin
+      @(posedge clk);
+      #(0.1);
+      ready = cal_done === 1'b1 && busy === 1'b0;
+    end
+  endtask
+
+  // Channel c trips at offset (step + 4 c) mod 21, so over 21 conversions
+  // every channel sees every offset.
+  task automatic sweep_once(input int delay, input int step);
+    real        at [5];
+    int         order [5];
+    int         swap;
+    real        steer_time;
+    bit         ready;
+    logic [6:0] seen [5];
+    int         low, high;
+    for (int ch = 0; ch < 5; ch++) begin
+      at[ch]    = edge_at(delay) + (-1.0 + STEP * ((step + 4 * ch) % OFFSETS)) / HALF_PERIOD;
+      order[ch] = ch;
+    end
+    for (int i = 0; i < 5; i++)
+      for (int j = i + 1; j < 5; j++)
+        if (at[order[j]] < at[order[i]]) begin
+          swap     = order[i];
+          order[i] = order[j];
+          order[j] = swap;
+        end
+    fork
+      begin
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+      end
+      begin
+        @(posedge sel);
+        steer_time = $realtime + SELECT_LEAD;
+        for (int i = 0; i < 5; i++) begin
+          #(steer_time + at[order[i]] * HALF_PERIOD - $realtime);
+          trip[order[i]] = 1'b1;
+        end
+        #(steer_time + TRIP_END * HALF_PERIOD - $realtime);
+        trip = '0;
+      end
+    join
+    wait_idle(ready);
+    check(ready && steer_seen == steer_time,
+          $sformatf("count_delay %0d, step %0d: ready %b, steering edge at %.3f ns, expected %.3f ns", delay, step,
+                    ready, steer_seen, steer_time));
+    seen = '{code0, code1, code2, code3, cal_code};
+    for (int ch = 0; ch < 5; ch++) begin
+      low  = code_at(at[ch] - RACE, delay);
+      high = code_at(at[ch] + RACE, delay);
+      check(seen[ch] === 7'(low) || seen[ch] === 7'(high),
+            $sformatf("count_delay %0d, channel %0d, trip %+.1f ns from the edge at %.0f half-periods: code %0d, expected %0d%s",
+                      delay, ch, (at[ch] - edge_at(delay)) * HALF_PERIOD, edge_at(delay), seen[ch], low,
+                      low == high ? "" : $sformatf(" or %0d", high)));
+    end
+  endtask
+
+  task automatic run();
+    bit ready;
+    #(7.3);
+    @(negedge clk) rst_n = 1'b1;
+    wait_idle(ready);
+    check(ready, "strapped trim: cal_done not set");
+    trim_load = 1'b0;
+    for (int delay = 1; delay <= 2; delay++) begin
+      @(negedge clk);
+      delay_in   = 2'(delay - 1);
+      delay_load = 1'b1;
+      repeat (3) @(negedge clk);
+      delay_load = 1'b0;
+      repeat (3) @(negedge clk);
+      check(ctrl.count_delay === 2'(delay), $sformatf("count_delay %0d, expected %0d", ctrl.count_delay, delay));
+      for (int step = 0; step < OFFSETS; step++) sweep_once(delay, step);
+    end
+  endtask
+
 endmodule
 
 // ----------------------------------------------------------------------------
@@ -594,7 +1066,19 @@ endmodule
 module logic_bench;
 
   localparam real HALF_PERIOD = 2.5;       // ns
-  localparam real TIME_LIMIT  = 40000.0;   // ns
+  localparam real TIME_LIMIT  = 200000.0;  // ns
+  localparam int  CASES       = 8;
+
+  int checks [1:CASES];
+  int failed [1:CASES];
+  int unknown_outputs = 0;
+
+  initial begin
+    for (int case_number = 1; case_number <= CASES; case_number++) begin
+      checks[case_number] = 0;
+      failed[case_number] = 0;
+    end
+  end
 
   logic clk = 1'b0;
   always #(HALF_PERIOD) clk = ~clk;
@@ -609,36 +1093,37 @@ module logic_bench;
   logic_unit #(.LABEL("trim top"),   .SLOPE_UNIT(8.0))  trim_top   (.clk(clk)); // 127   127
   logic_unit #(.LABEL("strap"))                         strap      (.clk(clk));
   logic_unit #(.LABEL("interrupts"), .SLOPE_UNIT(13.0)) interrupts (.clk(clk)); //  76   111
+  logic_unit #(.LABEL("held"))                          held       (.clk(clk));
+  logic_unit #(.LABEL("bias"))                          bias       (.clk(clk));
+  logic_unit #(.LABEL("codes, delay 1"))                codes_1    (.clk(clk));
+  logic_unit #(.LABEL("codes, delay 2"), .SLOPE_UNIT(12.0)) codes_2 (.clk(clk));
+  logic_unit #(.LABEL("codes, delay_in 3"), .SLOPE_UNIT(18.0)) codes_3 (.clk(clk));
+  logic_unit #(.LABEL("release, searched"))             release_0  (.clk(clk));
+  logic_unit #(.LABEL("release, searched"))             release_1  (.clk(clk));
+  logic_unit #(.LABEL("release, strapped"))             release_2  (.clk(clk));
+  logic_unit #(.LABEL("release, loaded"))               release_3  (.clk(clk));
+  sweep_unit #(.LABEL("arming edge"),   .EDGE(0))       arming     (.clk(clk));
+  sweep_unit #(.LABEL("early sample"),  .EDGE(1))       sample     (.clk(clk));
+  sweep_unit #(.LABEL("freeze edge"),   .EDGE(2))       freeze     (.clk(clk));
+  sweep_unit #(.LABEL("register edge"), .EDGE(3))       register   (.clk(clk));
 
   // --------------------------------------------------------------------------
   // Totals
   // --------------------------------------------------------------------------
-  function automatic int checks_of(input int case_number);
-    return typical.checks[case_number] + slow.checks[case_number] + fast.checks[case_number]
-         + offset.checks[case_number] + trim_floor.checks[case_number] + trim_top.checks[case_number]
-         + strap.checks[case_number] + interrupts.checks[case_number];
-  endfunction
-
-  function automatic int failed_of(input int case_number);
-    return typical.failed[case_number] + slow.failed[case_number] + fast.failed[case_number]
-         + offset.failed[case_number] + trim_floor.failed[case_number] + trim_top.failed[case_number]
-         + strap.failed[case_number] + interrupts.failed[case_number];
-  endfunction
-
   task automatic report();
-    string titles [1:5] = '{"Gray count and count_delay", "codes", "start-up search",
-                            "half-unit cell at the steering edge",
-                            "reset and trim_load during a conversion"};
+    string titles [1:CASES] = '{"Gray count and count_delay", "codes", "start-up search",
+                                "half-unit cell at the steering edge",
+                                "reset, loads and starts while busy",
+                                "trips swept across the latch edges", "start-up wait and bias_good",
+                                "reset released across the clock cycle"};
     int failures = 0;
-    for (int case_number = 1; case_number <= 5; case_number++) begin
+    for (int case_number = 1; case_number <= CASES; case_number++) begin
       $display("case %0d, %s: %0d checks, %0d failed", case_number, titles[case_number],
-               checks_of(case_number), failed_of(case_number));
-      failures += failed_of(case_number);
+               checks[case_number], failed[case_number]);
+      failures += failed[case_number];
     end
     $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", typical.unknown_outputs + slow.unknown_outputs + fast.unknown_outputs
-             + offset.unknown_outputs + trim_floor.unknown_outputs + trim_top.unknown_outputs
-             + strap.unknown_outputs + interrupts.unknown_outputs);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $display("logic_bench_end");
   endtask
 
@@ -655,6 +1140,19 @@ module logic_bench;
       trim_top.run_search();
       strap.run_strap(127, 40);
       interrupts.run_interrupts(60);
+      held.run_held(66);
+      bias.run_bias(62);
+      codes_1.run_every_code(0, 1);
+      codes_2.run_every_code(1, 2);
+      codes_3.run_every_code(3, 2);
+      release_0.run_release_sweep(0, 0, 24, 0);
+      release_1.run_release_sweep(0, 25, 49, 0);
+      release_2.run_release_sweep(1, 0, 49, 90);
+      release_3.run_release_sweep(2, 0, 49, 30);
+      arming.run();
+      sample.run();
+      freeze.run();
+      register.run();
     join
     report();
     $finish;

@@ -11,7 +11,8 @@ module model_bench #(
   parameter real RESET_LEVEL    = 0.45,
   parameter real GAIN_G         = 0.9,
   parameter real OFFSET         = 0.0,
-  parameter real DECISION_DELAY = 1.0
+  parameter real DECISION_DELAY = 1.0,
+  parameter real BIAS_GOOD_NS   = 0.0   // bias_good rise after the supply ramp starts
 );
 
   localparam real HALF_PERIOD   = 2.5;      // ns
@@ -23,9 +24,11 @@ module model_bench #(
   localparam int  STEPS_PER_LSB = 8;        // a channel's input step is 1/8 LSB
   localparam real FIRST_INPUT   = -1.0;     // LSB
   localparam real LAST_INPUT    = 128.5;
+  localparam int  LAST_DELAY    = 2;        // count delays 1 to LAST_DELAY
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       bias_good = 1'b0;
   logic       start = 1'b0;
   logic       trim_load = 1'b0;
   logic [6:0] trim_in = '0;
@@ -44,6 +47,10 @@ module model_bench #(
 
   always #(HALF_PERIOD) clk = ~clk;
 
+  // Time 0 is the start of the supply ramp and reset is released 20 ns
+  // later, so the wait for the bias counts in full.
+  initial #(BIAS_GOOD_NS) bias_good = 1'b1;
+
   rowramp_model #(
     .SLOPE_UNIT     (SLOPE_UNIT),
     .BASE_UNITS     (BASE_UNITS),
@@ -54,7 +61,7 @@ module model_bench #(
     .OFFSET         (OFFSET),
     .DECISION_DELAY (DECISION_DELAY)
   ) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in),
+    .clk(clk), .rst_n(rst_n), .bias_good(bias_good), .start(start), .trim_load(trim_load), .trim_in(trim_in),
     .delay_load(delay_load), .delay_in(delay_in),
     .vin0(vin0), .vin1(vin1), .vin2(vin2), .vin3(vin3), .vcal(VCAL), .vbot(VBOT),
     .samp(samp), .az(az), .sel(sel), .ramp_reset(ramp_reset), .steer(steer), .half(half),
@@ -65,8 +72,8 @@ module model_bench #(
   // --------------------------------------------------------------------------
   // Trial log
   // --------------------------------------------------------------------------
-  // cal_code takes the calibration channel's code on the edge that ends the
-  // ramp, so it is read just after steer falls.
+  // cal_code takes the calibration channel's code one cycle after the ramp
+  // ends, so it is read two cycles after steer falls.
   logic [6:0] trial_trim;
   logic       trial_half;
   logic       searching = 1'b0;
@@ -77,7 +84,7 @@ module model_bench #(
   end
 
   always @(negedge steer) begin
-    #(0.1);
+    #(4 * HALF_PERIOD + 0.1);
     if (searching)
       $display("conversion, trim %07b half %0d: calibration code %0d", trial_trim, trial_half, cal_code);
   end
@@ -99,6 +106,17 @@ module model_bench #(
       @(posedge clk);
       if (!busy) finished = 1'b1;
     end
+  endtask
+
+  // delay_in 0 starts the count one half-period after the steering edge, 1 two
+  task automatic load_delay(input int delay);
+    @(negedge clk) begin
+      delay_in   = 2'(delay - 1);
+      delay_load = 1'b1;
+    end
+    repeat (6) @(negedge clk);
+    delay_load = 1'b0;
+    repeat (6) @(negedge clk);
   endtask
 
   initial begin
@@ -134,33 +152,37 @@ module model_bench #(
     end
     $display("model_pattern = %0d %0d %0d %0d", code0, code1, code2, code3);
 
-    // code density: a slow ramp across the span, the channels a quarter step apart
+    // code density at every count delay: a slow ramp across the span, the
+    // channels a quarter step apart
     if ($value$plusargs("transfer=%s", transfer_path)) begin
-      transfer = $fopen(transfer_path, "w");
-      if (transfer == 0) begin
-        $display("model_error = cannot write %s", transfer_path);
-        $finish;
-      end
-      $fdisplay(transfer, "input_lsb,code");
-      count = 0;
-      for (real base = FIRST_INPUT; base <= LAST_INPUT; base += 1.0 / STEPS_PER_LSB) begin
-        vin0 = VBOT + LSB * base;
-        vin1 = VBOT + LSB * (base + 0.25 / STEPS_PER_LSB);
-        vin2 = VBOT + LSB * (base + 0.50 / STEPS_PER_LSB);
-        vin3 = VBOT + LSB * (base + 0.75 / STEPS_PER_LSB);
-        convert(finished);
-        if (!finished) begin
-          $display("model_error = conversion %0d did not finish", count);
+      for (int delay = 1; delay <= LAST_DELAY; delay++) begin
+        load_delay(delay);
+        transfer = $fopen($sformatf("%s_delay%0d.csv", transfer_path, delay), "w");
+        if (transfer == 0) begin
+          $display("model_error = cannot write %s_delay%0d.csv", transfer_path, delay);
           $finish;
         end
-        $fdisplay(transfer, "%.6f,%0d", base, code0);
-        $fdisplay(transfer, "%.6f,%0d", base + 0.25 / STEPS_PER_LSB, code1);
-        $fdisplay(transfer, "%.6f,%0d", base + 0.50 / STEPS_PER_LSB, code2);
-        $fdisplay(transfer, "%.6f,%0d", base + 0.75 / STEPS_PER_LSB, code3);
-        count++;
+        $fdisplay(transfer, "input_lsb,code");
+        count = 0;
+        for (real base = FIRST_INPUT; base <= LAST_INPUT; base += 1.0 / STEPS_PER_LSB) begin
+          vin0 = VBOT + LSB * base;
+          vin1 = VBOT + LSB * (base + 0.25 / STEPS_PER_LSB);
+          vin2 = VBOT + LSB * (base + 0.50 / STEPS_PER_LSB);
+          vin3 = VBOT + LSB * (base + 0.75 / STEPS_PER_LSB);
+          convert(finished);
+          if (!finished) begin
+            $display("model_error = conversion %0d at delay %0d did not finish", count, delay);
+            $finish;
+          end
+          $fdisplay(transfer, "%.6f,%0d", base, code0);
+          $fdisplay(transfer, "%.6f,%0d", base + 0.25 / STEPS_PER_LSB, code1);
+          $fdisplay(transfer, "%.6f,%0d", base + 0.50 / STEPS_PER_LSB, code2);
+          $fdisplay(transfer, "%.6f,%0d", base + 0.75 / STEPS_PER_LSB, code3);
+          count++;
+        end
+        $fclose(transfer);
+        $display("density_conversions = %0d at delay %0d", count, delay);
       end
-      $fclose(transfer);
-      $display("density_conversions = %0d", count);
     end
 
     $display("model_done = 1");

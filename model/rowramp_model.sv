@@ -141,6 +141,7 @@ module rowramp_model #(
 ) (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       bias_good,
   input  logic       start,
   input  logic       trim_load,
   input  logic [6:0] trim_in,
@@ -179,6 +180,7 @@ module rowramp_model #(
   rowramp_ctrl ctrl (
     .clk        (clk),
     .rst_n      (rst_n),
+    .bias_good  (bias_good),
     .start      (start),
     .trim_load  (trim_load),
     .trim_in    (trim_in),

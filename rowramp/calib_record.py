@@ -1,5 +1,5 @@
 # ============================================================================
-# calib_record.py: start-up search record and typ trim
+# calib_record.py: start-up search and power-up records, typ trim
 # ============================================================================
 import argparse
 import datetime
@@ -12,6 +12,12 @@ from rowramp.ngspice import SimulationError, read_figures
 FIGURES = ("trim_code", "reference_code", "cal_fault", "calibration_us")
 HEADER = "date_utc,corner,vdd_v,temp_c,trim_code,reference_code,cal_fault,calibration_us,run\n"
 
+# The power-up record keeps failed runs too, with what went wrong.
+POWERUP_FIGURES = FIGURES + ("bias_good_us", "first_steer_us", "cal_done_us")
+POWERUP_HEADER = ("date_utc,commit,corner,vdd_v,temp_c,trim_code,reference_code,cal_fault,"
+                  "calibration_us,bias_good_us,first_steer_us,cal_done_us,result,run\n")
+TARGET_CODE = 112
+
 
 def whole_code(value, name):
     """A 7-bit code printed by ngspice as a float."""
@@ -20,14 +26,48 @@ def whole_code(value, name):
     return int(value)
 
 
-def record_line(figures, corner, vdd, temp, when, run):
+def checked_codes(figures):
     trim = whole_code(figures["trim_code"], "trim_code")
     reference = whole_code(figures["reference_code"], "reference_code")
     fault = figures["cal_fault"]
     if fault not in (0.0, 1.0):
         raise SimulationError(f"cal_fault is not 0 or 1: {fault}")
+    return trim, reference, int(fault)
+
+
+def record_line(figures, corner, vdd, temp, when, run):
+    trim, reference, fault = checked_codes(figures)
     return (f"{when:%Y-%m-%dT%H:%M:%SZ},{corner},{vdd},{temp},{trim},{reference},"
-            f"{int(fault)},{figures['calibration_us']:.4f},{run}\n")
+            f"{fault},{figures['calibration_us']:.4f},{run}\n")
+
+
+def powerup_result(figures):
+    """'pass', or what the search got wrong."""
+    trim, reference, fault = checked_codes(figures)
+    problems = []
+    if fault:
+        problems.append(f"cal_fault at trim {trim}")
+    if abs(reference - TARGET_CODE) > 1:
+        problems.append(f"reference code {reference}")
+    if not figures["bias_good_us"] < figures["first_steer_us"] < figures["cal_done_us"]:
+        problems.append("bias_good, first steering edge and cal_done out of order")
+    return "failed: " + "; ".join(problems) if problems else "pass"
+
+
+def powerup_line(text, commit, corner, vdd, temp, when, run):
+    """One record line from a run's output, a failed run included."""
+    try:
+        figures = read_figures(text, POWERUP_FIGURES)
+        result = powerup_result(figures)
+        values = [str(int(figures["trim_code"])), str(int(figures["reference_code"])),
+                  str(int(figures["cal_fault"]))]
+        values += [f"{figures[name]:.4f}" for name in POWERUP_FIGURES[3:]]
+    except SimulationError as error:
+        result = f"failed: {error}"
+        values = [""] * 7
+    result = result.replace(",", ";")
+    return ",".join([f"{when:%Y-%m-%dT%H:%M:%SZ}", commit, corner, str(vdd), str(temp)]
+                    + values + [result, run]) + "\n"
 
 
 def trim_deck(trim, source):
@@ -44,34 +84,39 @@ def trim_deck(trim, source):
     return "\n".join(lines) + "\n"
 
 
-def find_log(run_folder):
-    logs = glob.glob(os.path.join(run_folder, "spec", "calib", "*", "run.log"))
+def find_log(run_folder, bench="calib"):
+    logs = glob.glob(os.path.join(run_folder, "spec", bench, "*", "run.log"))
     if len(logs) != 1:
-        raise SimulationError(f"expected one calib run.log under {run_folder}, found {len(logs)}")
+        raise SimulationError(f"expected one {bench} run.log under {run_folder}, found {len(logs)}")
     return logs[0]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="record a make calib run")
-    parser.add_argument("--run", required=True, help="signoff sim output folder")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--vdd", required=True, type=float)
-    parser.add_argument("--temp", required=True, type=float)
-    parser.add_argument("--record", default="tests/cases/calib_record.csv")
-    parser.add_argument("--typ-trim", default="tests/cases/typ_trim.spice")
-    args = parser.parse_args(argv)
+def append(record, header, line):
+    fresh = not os.path.exists(record)
+    with open(record, "a") as handle:
+        if fresh:
+            handle.write(header)
+        handle.write(line)
 
+
+def record_powerup(args, when):
+    try:
+        log = find_log(args.run, "powerup")
+        with open(log) as handle:
+            text = handle.read()
+    except (SimulationError, OSError) as error:
+        log, text = args.run, f"no run log: {error}"
+    line = powerup_line(text, args.commit, args.corner, args.vdd, args.temp, when, log)
+    append(args.record, POWERUP_HEADER, line)
+    print(f"power-up: {line.strip()}; appended to {args.record}")
+    return 0 if ",pass," in line else 1
+
+
+def record_calib(args, when):
     log = find_log(args.run)
     with open(log) as handle:
         figures = read_figures(handle.read(), FIGURES)
-    when = datetime.datetime.now(datetime.timezone.utc)
-    line = record_line(figures, args.corner, args.vdd, args.temp, when, log)
-
-    fresh = not os.path.exists(args.record)
-    with open(args.record, "a") as handle:
-        if fresh:
-            handle.write(HEADER)
-        handle.write(line)
+    append(args.record, HEADER, record_line(figures, args.corner, args.vdd, args.temp, when, log))
     print(f"trim code {int(figures['trim_code'])}, reference code "
           f"{int(figures['reference_code'])}, cal_fault {int(figures['cal_fault'])}, "
           f"{figures['calibration_us']:.3f} us from reset; appended to {args.record}")
@@ -83,6 +128,24 @@ def main(argv=None):
             handle.write(trim_deck(int(figures["trim_code"]), source))
         print(f"wrote {args.typ_trim}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="record a make calib or make powerup run")
+    parser.add_argument("--bench", choices=("calib", "powerup"), default="calib")
+    parser.add_argument("--run", required=True, help="signoff sim output folder")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", required=True, type=float)
+    parser.add_argument("--temp", required=True, type=float)
+    parser.add_argument("--commit", default="")
+    parser.add_argument("--record", default="tests/cases/calib_record.csv")
+    parser.add_argument("--typ-trim", default="tests/cases/typ_trim.spice")
+    args = parser.parse_args(argv)
+
+    when = datetime.datetime.now(datetime.timezone.utc)
+    if args.bench == "powerup":
+        return record_powerup(args, when)
+    return record_calib(args, when)
 
 
 if __name__ == "__main__":

@@ -27,16 +27,16 @@ PATTERN_INPUT = tuple(code + 0.5 for code in PATTERN)
 TOP_INPUT     = 126.5
 OVER_RANGE_V  = 0.825
 SETTLE        = 200e-9
-CIRCUIT_STOP  = SETTLE + 1415e-9
-OVER_STEP     = 925e-9
+CIRCUIT_STOP  = SETTLE + 1525e-9
+OVER_STEP     = 1030e-9
 UNDER_RANGE_V = -0.025
-UNDER_SELECT  = 1385e-9
-UNDER_READ    = SETTLE + 1395e-9
+UNDER_SELECT  = 1495e-9
+UNDER_READ    = SETTLE + 1505e-9
 OVER_READ     = SETTLE + UNDER_SELECT - 1e-9
-TOP_SELECT    = 1400e-9
-TOP_READ      = SETTLE + 1410e-9
+TOP_SELECT    = 1510e-9
+TOP_READ      = SETTLE + 1520e-9
 REFERENCE_LAG = 5e-9
-PATTERN_READS = tuple(SETTLE + when for when in (1010e-9, 990e-9, 975e-9, 960e-9))
+PATTERN_READS = tuple(SETTLE + when for when in (1115e-9, 1095e-9, 1080e-9, 1065e-9))
 
 
 # ----------------------------------------------------------------------------
@@ -146,7 +146,7 @@ def circuit_figures(columns, supply):
         raise SimulationError("cal_done never rose after the trim load")
     reference = code_at(columns, CAL_BITS, cal_done + REFERENCE_LAG, supply)
 
-    pattern_end = steers[1] + 326e-9
+    pattern_end = steers[1] + 331e-9
     over_end = steers[2] + 320e-9
     codes = []
     for when in PATTERN_READS:
@@ -160,13 +160,11 @@ def circuit_figures(columns, supply):
     gain_error, offset = transfer_line(PATTERN_INPUT, effective)
     margin = select_margin(times, trips, columns[SELECT], steers[1], supply)
 
-    # Full-scale time. The latch of a channel that never trips reads 127
-    # from arming on, and that code is final once the count enters 127 at
-    # (count_delay + 127) half-periods. The controller registers the
-    # latched codes at ramp end, 65 cycles after the steering edge, and the
-    # code output is the first place where the top code shows. fullscale_ns
-    # runs from the steering edge at the core pin to that output reading
-    # 127 for the over-range channel.
+    # Full-scale time. The latches freeze when the count enters 127 at
+    # (count_delay + 127) half-periods and hold their contents 131
+    # half-periods after the steering edge, and the code pins decode the
+    # held contents. fullscale_ns runs from the steering edge at the core
+    # pin to the code output reading 127 for the over-range channel.
     shown = first_code_time(times, columns[CODE_BITS], supply, TOP_CODE, after=over_end - 20e-9)
     if shown is None:
         before = code_at(columns, CODE_BITS, over_end - 20e-9, supply)

@@ -409,8 +409,8 @@ def read_model(run, corners):
     found = {}
     for corner in corners:
         folder = Path(run) / "spec" / "model" / corner
-        transfer = folder / "transfer.csv"
-        density = folder / "density.csv"
+        transfer = folder / "transfer_delay2.csv"
+        density = folder / "density_delay2.csv"
         found[corner] = (read_transfer(transfer) if transfer.exists() else None,
                          read_density(density) if density.exists() else None)
     return found
@@ -811,7 +811,7 @@ def model_section(corners, model):
     if not transfers and not densities:
         return out + paragraph(
             "The transfer curve, DNL and INL of the real-number model were not measured, because "
-            "the run holds no transfer.csv or density.csv in spec/model/.")
+            "the run holds no transfer_delay2.csv or density_delay2.csv in spec/model/.")
 
     if transfers:
         out += paragraph("The model's transfer curve for a slow input ramp across the span is "

@@ -17,7 +17,8 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 
 CORES = 2
-CORNERS = ("slow", "fast")
+# The flow repairs the first two; the third is timed on the routed design.
+CORNERS = ("slow", "fast", "fast_hot")
 LOG_TAIL = 40
 SHOWN_PROBLEMS = 10
 

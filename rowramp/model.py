@@ -18,9 +18,10 @@ from rowramp.ngspice import (DesignError, SimulationError, bench_environment, cr
 
 ROOT = Path(__file__).resolve().parents[1]
 
-TOP_CODE    = (1 << BITS) - 1
-TARGET_CODE = 112
-MSB_TRIAL   = 1 << (BITS - 1)
+TOP_CODE     = (1 << BITS) - 1
+TARGET_CODE  = 112
+MSB_TRIAL    = 1 << (BITS - 1)
+COUNT_DELAYS = (1, 2)
 
 # ----------------------------------------------------------------------------
 # Interface timing
@@ -134,6 +135,23 @@ def short_run(folder, trim, half, cells, supply):
     seconds = run_ngspice(folder, fill(template, fields), "slope_run_done")
     columns = read_run(folder / "slope.dat", SLOPE_COLUMNS, SLOPE_STOP)
     return short_run_figures(columns, supply, trim, half), seconds
+
+
+def bias_good_time(folder, cells):
+    """bias_good rise after the start of the startup bench's supply ramp, in s.
+
+    The startup deck runs as it stands, on this corner's header and netlist.
+    """
+    title, _, body = (ROOT / "benches" / "startup.sp").read_text().partition("\n")
+    if ".endc" not in body:
+        raise SimulationError("the startup deck has no control block")
+    deck = (f"{title}\n.include {cells['HEADER']}\n.include {cells['NETLIST']}\n"
+            + body.replace(".endc", 'echo "startup_run_done = 1"\n.endc', 1))
+    run_ngspice(folder, deck, "startup_run_done")
+    figures = read_figures((folder / "ngspice.log").read_text(), ["bg_us"])
+    if not 0 < figures["bg_us"] < 20:
+        raise DesignError(f"bias_good rises {figures['bg_us']:.3f} us after the supply ramp starts")
+    return figures["bg_us"] * 1e-6
 
 
 # ----------------------------------------------------------------------------
@@ -274,14 +292,16 @@ class ModelRun:
     log: str
 
 
-def run_model(folder, parameters, transfer=None):
+def run_model(folder, parameters, transfer=None, bias_good=0.0):
     """Compile the model with these parameters and run it from reset.
 
-    With transfer, the bench also writes the code-density run there.
+    bias_good is its rise after the supply ramp starts, in s. With transfer,
+    the bench also writes the code-density runs, one file a count delay,
+    named from that stem.
     """
     plusargs = [f"+transfer={transfer}"] if transfer else []
-    text = run_icarus(folder, "model", MODEL_SOURCES, "the model", options=parameters.defines(),
-                      plusargs=plusargs)
+    options = parameters.defines() + [f"-Pmodel_bench.BIAS_GOOD_NS={bias_good * 1e9:.6g}"]
+    text = run_icarus(folder, "model", MODEL_SOURCES, "the model", options=options, plusargs=plusargs)
     return model_result(text)
 
 
@@ -369,7 +389,7 @@ def describe(parameters, residuals, found):
     return lines
 
 
-def characterised_search(folder, cells, supply, label="", workers=3):
+def characterised_search(folder, cells, supply, label="", workers=3, bias_good=0.0):
     """Characterise the core at this corner and run the model's search."""
     def characterise(trim, half):
         run, seconds = short_run(folder / f"slope_{trim:03d}_{half}", trim, half, cells, supply)
@@ -383,7 +403,7 @@ def characterised_search(folder, cells, supply, label="", workers=3):
 
     def search(parameters):
         searches.append(parameters)
-        return run_model(folder / f"model_search_{len(searches)}", parameters)
+        return run_model(folder / f"model_search_{len(searches)}", parameters, bias_good=bias_good)
 
     with ThreadPoolExecutor(workers) as pool:
         def parallel(call, settings):
@@ -465,15 +485,21 @@ def main():
     cells = {"HEADER": found["SIGNOFF_HEADER"], "NETLIST": found["SIGNOFF_NETLIST"], "ROOT": ROOT}
     started = time.monotonic()
 
-    result, parameters, _ = characterised_search(folder, cells, supply)
+    bias_good = bias_good_time(folder / "startup", cells)
+    result, parameters, _ = characterised_search(folder, cells, supply, bias_good=bias_good)
 
-    # run once more with the slow input ramp
-    transfer = folder / "transfer.csv"
-    final = run_model(folder / "model_density", parameters, transfer=transfer)
+    # run once more with the slow input ramps, one a count delay
+    final = run_model(folder / "model_density", parameters, transfer=folder / "transfer",
+                      bias_good=bias_good)
     if (final.trim, final.reference_code) != (result.trim, result.reference_code):
         raise SimulationError("the density run's search differs from the search run")
-    hits, dnl, inl = code_density([code for _, code in read_transfer(transfer)])
-    write_density(folder / "density.csv", hits, dnl, inl)
+    worst_dnl = worst_inl = 0.0
+    for delay in COUNT_DELAYS:
+        codes = [code for _, code in read_transfer(folder / f"transfer_delay{delay}.csv")]
+        hits, dnl, inl = code_density(codes)
+        write_density(folder / f"density_delay{delay}.csv", hits, dnl, inl)
+        print(f"count delay {delay}: dnl {np.max(np.abs(dnl)):.4f} LSB, inl {np.max(np.abs(inl)):.4f} LSB")
+        worst_dnl, worst_inl = max(worst_dnl, np.max(np.abs(dnl))), max(worst_inl, np.max(np.abs(inl)))
 
     print(f"{found['SIGNOFF_CORNER']}: model trim {result.trim}, reference code "
           f"{result.reference_code}, pattern codes {' '.join(str(code) for code in result.pattern)}, "
@@ -482,8 +508,9 @@ def main():
     print(f"trim_code = {result.trim}")
     print(f"reference_code = {result.reference_code}")
     print(f"cal_fault = {result.cal_fault}")
-    print(f"dnl_lsb = {np.max(np.abs(dnl)):.4f}")
-    print(f"inl_lsb = {np.max(np.abs(inl)):.4f}")
+    print(f"bias_good_us = {bias_good * 1e6:.4f}")
+    print(f"dnl_lsb = {worst_dnl:.4f}")
+    print(f"inl_lsb = {worst_inl:.4f}")
     print(f"slope_unit_mv_per_us = {parameters.slope_unit:.5f}")
     print(f"base_units = {parameters.base_units:.3f}")
     print(f"half_units = {parameters.half_units:.4f}")

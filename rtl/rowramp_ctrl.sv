@@ -5,6 +5,7 @@
 module rowramp_ctrl (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       bias_good,
   input  logic       start,
   input  logic       trim_load,
   input  logic [6:0] trim_in,
@@ -31,7 +32,7 @@ module rowramp_ctrl (
   // --------------------------------------------------------------------------
   // Timing, in clock cycles
   // --------------------------------------------------------------------------
-  localparam int WAIT_CYCLES   = 600;  // 3 us for the reference and bias lines
+  localparam int SETTLE_CYCLES = 16;   // after bias_good, for the DAC gate line
   localparam int HOLD_START    = 15;
   localparam int RESET_OFF     = 16;
   localparam int ZERO_START    = 17;
@@ -41,28 +42,122 @@ module rowramp_ctrl (
   localparam int SELECT_START  = 19;
   localparam int RAMP_START    = 21;
   localparam int RECOVER_START = 86;
+  localparam int READ_CYCLE    = 87;
   localparam int LAST_CYCLE    = 89;
   localparam int TARGET_CODE   = 112;
+  localparam int FIRST_TRIAL   = 64;
+
+  localparam int SETTLE_WIDTH  = $clog2(SETTLE_CYCLES + 1);
 
   typedef enum logic [2:0] {
     IDLE, WAIT, TRIAL, VERIFY, CONVERT
   } state_t;
 
-  state_t     state;
-  logic [9:0] wait_count;
-  logic [6:0] cycle;
-  logic [2:0] bit_index;
-  logic       running;
-  logic       ramp_end;
-  logic [2:0] count_delay;
-  logic [6:0] kept_trim;
-  logic       load_seen;
-  logic       load_q;
-  logic       load_request;
-  logic       armed;
+  // --------------------------------------------------------------------------
+  // Reset and input synchronisers
+  // --------------------------------------------------------------------------
+  // rst_n asserts at once and releases on a clock edge, through two flops.
+  // Every rising-edge register is reset from reset_sync. The falling-edge
+  // registers take their release from reset_fall half a period later, so
+  // that their recovery is timed over a whole period.
+  logic reset_meta, reset_fall;
+  /* verilator lint_off SYNCASYNCNET */
+  logic reset_sync;
+  /* verilator lint_on SYNCASYNCNET */
 
-  logic [6:0] gray;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_sync <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_sync <= reset_meta;
+    end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) reset_fall <= 1'b0;
+    else        reset_fall <= reset_sync;
+  end
+
+  logic trim_load_meta, trim_load_sync, trim_load_prev;
+  logic delay_load_meta, delay_load_sync, delay_load_prev;
+  logic bias_meta, bias_sync, bias_ok;
+  logic start_prev;
+
+  // bias_ok is one flop behind the synchroniser, as the load edges are, so
+  // a trim strapped through reset and the search start their settle count
+  // on the same edge.
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync) begin
+      trim_load_meta  <= 1'b0;
+      trim_load_sync  <= 1'b0;
+      trim_load_prev  <= 1'b0;
+      delay_load_meta <= 1'b0;
+      delay_load_sync <= 1'b0;
+      delay_load_prev <= 1'b0;
+      bias_meta       <= 1'b0;
+      bias_sync       <= 1'b0;
+      bias_ok         <= 1'b0;
+      start_prev      <= 1'b0;
+    end else begin
+      trim_load_meta  <= trim_load;
+      trim_load_sync  <= trim_load_meta;
+      trim_load_prev  <= trim_load_sync;
+      delay_load_meta <= delay_load;
+      delay_load_sync <= delay_load_meta;
+      delay_load_prev <= delay_load_sync;
+      bias_meta       <= bias_good;
+      bias_sync       <= bias_meta;
+      bias_ok         <= bias_sync;
+      start_prev      <= start;
+    end
+  end
+
+  logic trim_event, delay_event, start_event;
+
+  assign trim_event  = trim_load_sync && !trim_load_prev;
+  assign delay_event = delay_load_sync && !delay_load_prev;
+  assign start_event = start && !start_prev;
+
+  // --------------------------------------------------------------------------
+  // Registers
+  // --------------------------------------------------------------------------
+  state_t                  state;
+  logic [SETTLE_WIDTH-1:0] settle_count;
+  logic                    settled;
+  logic                    ready;
+  logic                    restart;
+  logic [6:0]              cycle;
+  logic [2:0]              bit_index;
+  logic                    running;
+  logic                    idle;
+  logic                    codes_ready;
+  logic                    delay_two;
+  logic [1:0]              count_delay;
+  logic [6:0]              kept_trim;
+  logic                    load_seen;
+  logic                    trim_pending;
+  logic [6:0]              trim_value;
+  logic                    trim_now;
+  logic [6:0]              trim_next;
+  logic                    delay_pending;
+  logic                    delay_value;
+  logic                    start_pending;
+  // armed clears the latches asynchronously and the rising count on the
+  // clock, from one register.
+  /* verilator lint_off SYNCASYNCNET */
+  logic                    armed;
+  /* verilator lint_on SYNCASYNCNET */
+  logic                    armed_fall;
+  logic                    take_early;
+  logic                    take_code;
+  logic                    take_code_fall;
+  logic                    take_pattern;
+  logic                    take_pattern_fall;
+
   logic [6:0] final_code [5];
+  logic [6:0] shown_code [5];
 
   function automatic logic [5:0] binary_to_gray(input logic [5:0] b);
     return b ^ (b >> 1);
@@ -74,8 +169,8 @@ module rowramp_ctrl (
   // Registered on the rising edge so that every switch control leaves the
   // bridge on a clock edge. The idle state is the sample phase, so the
   // channels track their inputs between conversions.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync) begin
       samp       <= 1'b1;
       az         <= 1'b1;
       sel        <= 1'b0;
@@ -100,115 +195,138 @@ module rowramp_ctrl (
     end
   end
 
-  assign ramp_end = running && cycle == 7'(RECOVER_START - 1);
-
-  // The latches stay armed one cycle past the ramp, so that the codes are
-  // taken well before the latches clear.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                         armed <= 1'b0;
-    else if (running && cycle == 7'(RAMP_START - 1))    armed <= 1'b1;
-    else if (running && cycle == 7'(RECOVER_START))     armed <= 1'b0;
+  // --------------------------------------------------------------------------
+  // Latch control
+  // --------------------------------------------------------------------------
+  // The latches arm on the steering edge and take the early level on the
+  // rising edge after it. Their contents are held on the falling edge 131
+  // half-periods after the steering edge and the latches clear on the next
+  // rising edge. The sequencer reads the codes one cycle later.
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync) begin
+      armed        <= 1'b0;
+      take_early   <= 1'b0;
+      take_code    <= 1'b0;
+      take_pattern <= 1'b0;
+    end else begin
+      if (running && cycle == 7'(RAMP_START - 1))      armed <= 1'b1;
+      else if (running && cycle == 7'(RECOVER_START))  armed <= 1'b0;
+      take_early <= running && cycle == 7'(RAMP_START - 1);
+      take_code  <= running && cycle == 7'(RECOVER_START - 2);
+      take_pattern <= running && cycle == 7'(RECOVER_START - 2) && state == CONVERT;
+    end
   end
+
+  // falling-edge copies for the falling-edge registers
+  always_ff @(negedge clk or negedge reset_fall) begin
+    if (!reset_fall) begin
+      armed_fall        <= 1'b0;
+      take_code_fall    <= 1'b0;
+      take_pattern_fall <= 1'b0;
+    end else begin
+      armed_fall        <= armed;
+      take_code_fall    <= take_code;
+      take_pattern_fall <= take_pattern;
+    end
+  end
+
+  assign codes_ready = running && cycle == 7'(READ_CYCLE);
 
   // --------------------------------------------------------------------------
   // Gray count on both clock edges
   // --------------------------------------------------------------------------
-  // Code n is entered count_delay + n half-periods after the steering edge.
-  // Even-to-odd steps flip only the least significant bit and odd-to-even
-  // steps only the upper bits, so each half of the code lives in the edge
-  // domain that owns its steps. Which domain that is depends on the parity of
-  // count_delay, a static setting, so the selection below cannot glitch.
-  logic [6:0] edges;          // rising edges since the steering edge
+  // Code n is entered count_delay + n half-periods after the steering edge,
+  // runs to 127 and holds there until the latches clear. Even-to-odd steps
+  // flip only the least significant bit and odd-to-even steps only the upper
+  // bits, so each half of the code lives in the edge domain that owns its
+  // steps: the rising edge owns the least significant bit at count_delay 1
+  // and the upper bits at count_delay 2. The other domain's bits stay 0, and
+  // every latch captures both domains, so no gate sits between a count
+  // register and the latches. Each domain steps from a count of its own
+  // edges, a period old, and the falling domain sees armed through
+  // armed_fall. At every edge the count holds the upper half of the code
+  // that its domain enters when it owns the upper bits. The freeze flag
+  // rises with the step into 127 in the domain that owns it.
+  logic [6:0] rise_count, fall_count;
   logic       lsb_rise, lsb_fall;
   logic [5:0] upper_rise, upper_fall;
-  logic [7:0] half_rise, half_fall;
-  logic [7:0] n_rise, n_fall;
-  logic [6:0] edges_next;
-  logic       fall_step, fall_odd;
-  logic [5:0] fall_gray;
+  logic       freeze_rise, freeze_fall;
+  logic       delay_one;
 
-  // The falling-edge step is decoded on the rising edge before it, from the
-  // value that edges takes at that edge, so no arithmetic sits on a
-  // half-period path.
-  assign edges_next = !steer ? 7'd0 : (edges != 7'h7f) ? edges + 7'd1 : edges;
-  assign half_rise  = {edges, 1'b0} + 8'd2;
-  assign half_fall  = {edges_next, 1'b0} + 8'd1;
-  assign n_rise     = half_rise - 8'(count_delay);
-  assign n_fall     = half_fall - 8'(count_delay);
+  assign delay_one = count_delay == 2'd1;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      fall_step <= 1'b0;
-      fall_odd  <= 1'b0;
-      fall_gray <= '0;
-    end else begin
-      fall_step <= n_fall >= 8'd1 && n_fall <= 8'd127;
-      fall_odd  <= n_fall[0];
-      fall_gray <= binary_to_gray(n_fall[6:1]);
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync) begin
+      rise_count  <= '0;
+      lsb_rise    <= 1'b0;
+      upper_rise  <= '0;
+      freeze_rise <= 1'b0;
+    end else if (!armed) begin
+      rise_count  <= '0;
+      lsb_rise    <= 1'b0;
+      upper_rise  <= '0;
+      freeze_rise <= 1'b0;
+    end else if (rise_count <= 7'd63) begin
+      rise_count <= rise_count + 7'd1;
+      if (delay_one) lsb_rise   <= ~lsb_rise;
+      else           upper_rise <= binary_to_gray(rise_count[5:0]);
+      if (delay_one && rise_count == 7'd63) freeze_rise <= 1'b1;
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      edges      <= '0;
-      lsb_rise   <= 1'b0;
-      upper_rise <= '0;
-    end else if (!steer) begin
-      edges      <= '0;
-      lsb_rise   <= 1'b0;
-      upper_rise <= '0;
-    end else begin
-      if (edges != 7'h7f) edges <= edges + 7'd1;
-      if (n_rise >= 8'd1 && n_rise <= 8'd127) begin
-        if (n_rise[0]) lsb_rise   <= ~lsb_rise;
-        else           upper_rise <= binary_to_gray(n_rise[6:1]);
-      end
+  // fall_count starts at 1, because armed_fall holds off the first falling
+  // step by a period
+  always_ff @(negedge clk or negedge reset_fall) begin
+    if (!reset_fall) begin
+      fall_count  <= 7'd1;
+      lsb_fall    <= 1'b0;
+      upper_fall  <= '0;
+      freeze_fall <= 1'b0;
+    end else if (!armed_fall) begin
+      fall_count  <= 7'd1;
+      lsb_fall    <= 1'b0;
+      upper_fall  <= '0;
+      freeze_fall <= 1'b0;
+    end else if (fall_count <= 7'd64) begin
+      fall_count <= fall_count + 7'd1;
+      if (!delay_one)                  lsb_fall   <= ~lsb_fall;
+      else if (fall_count <= 7'd63)    upper_fall <= binary_to_gray(fall_count[5:0]);
+      if (!delay_one && fall_count == 7'd64) freeze_fall <= 1'b1;
     end
   end
-
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      lsb_fall   <= 1'b0;
-      upper_fall <= '0;
-    end else if (!steer) begin
-      lsb_fall   <= 1'b0;
-      upper_fall <= '0;
-    end else if (fall_step) begin
-      if (fall_odd) lsb_fall   <= ~lsb_fall;
-      else          upper_fall <= fall_gray;
-    end
-  end
-
-  assign gray = count_delay[0] ? {upper_fall, lsb_rise} : {upper_rise, lsb_fall};
 
   // --------------------------------------------------------------------------
   // Channel latches
   // --------------------------------------------------------------------------
+  // The pattern channels hold only the codes of a pattern conversion, and
+  // the calibration channel those of every conversion.
+  logic [4:0] take_hold;
+
+  assign take_hold = {take_code_fall, {4{take_pattern_fall}}};
+
   for (genvar ch = 0; ch < 5; ch++) begin : g_latch
     trip_latch latch (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .trip     (trip[ch]),
-      .armed    (armed),
-      .arm_edge (running && cycle == 7'(RAMP_START - 1)),
-      .gray     (gray),
-      .code     (final_code[ch])
+      .clk          (clk),
+      .reset_n      (reset_sync),
+      .fall_reset_n (reset_fall),
+      .trip         (trip[ch]),
+      .armed        (armed),
+      .freeze_rise  (freeze_rise),
+      .freeze_fall  (freeze_fall),
+      .take_early   (take_early),
+      .take_code    (take_hold[ch]),
+      .count_rise   ({upper_rise, lsb_rise}),
+      .count_fall   ({upper_fall, lsb_fall}),
+      .code         (final_code[ch]),
+      .shown        (shown_code[ch])
     );
   end
 
-  // trim_load acts on its level while reset ends and on its rising edge after
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) load_q <= 1'b0;
-    else        load_q <= trim_load;
-  end
-
-  // An edge during a conversion is held until the controller is idle, so a
-  // load is never lost to a running search or conversion.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                           load_request <= 1'b0;
-    else if (state == WAIT || (state == IDLE && !running)) load_request <= 1'b0;
-    else if (trim_load && !load_q)                        load_request <= 1'b1;
-  end
+  assign code0    = shown_code[0];
+  assign code1    = shown_code[1];
+  assign code2    = shown_code[2];
+  assign code3    = shown_code[3];
+  assign cal_code = shown_code[4];
 
   // more current, faster ramp, lower code
   assign kept_trim = (final_code[4] < 7'(TARGET_CODE)) ? trim & ~(7'd1 << bit_index) : trim;
@@ -216,34 +334,55 @@ module rowramp_ctrl (
   // --------------------------------------------------------------------------
   // Count-start delay register
   // --------------------------------------------------------------------------
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                   count_delay <= 3'd2;
-    else if (delay_load && !busy) count_delay <= {1'b0, delay_in} + 3'd1;
+  // delay_in 0 gives 1 half-period, and 1 to 3 give 2. A load is taken at
+  // its edge and applied only while the controller is idle. The delay is
+  // one register, delay_two, so that the SDC can name it.
+  assign idle        = state == IDLE && !running;
+  assign count_delay = delay_two ? 2'd2 : 2'd1;
+
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync) begin
+      delay_two     <= 1'b1;
+      delay_pending <= 1'b0;
+      delay_value   <= 1'b1;
+    end else if (idle && (delay_event || delay_pending)) begin
+      delay_two     <= delay_event ? delay_in != 2'd0 : delay_value;
+      delay_pending <= 1'b0;
+    end else if (delay_event) begin
+      delay_pending <= 1'b1;
+      delay_value   <= delay_in != 2'd0;
+    end
   end
 
   // --------------------------------------------------------------------------
   // Sequencer and trim search
   // --------------------------------------------------------------------------
-  // The half-unit cell is off only during search trials and on for every
-  // other conversion, loaded trim included, so one code gives one ramp.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state       <= WAIT;
-      wait_count  <= '0;
-      cycle       <= '0;
-      running     <= 1'b0;
-      bit_index   <= 3'd6;
-      trim        <= '0;
-      half        <= 1'b0;
-      busy        <= 1'b1;
-      cal_done    <= 1'b0;
-      cal_fault   <= 1'b0;
-      cal_code    <= '0;
-      code0       <= '0;
-      code1       <= '0;
-      code2       <= '0;
-      code3       <= '0;
-      load_seen   <= 1'b0;
+  // No conversion runs before bias_ok has been high for SETTLE_CYCLES with
+  // the first conversion's code on the DAC. The half-unit cell is off only
+  // during search trials and on for every other conversion, loaded trim
+  // included, so one code gives one ramp.
+  assign settled   = settle_count == SETTLE_WIDTH'(SETTLE_CYCLES);
+  assign ready     = settled && bias_ok;
+  assign trim_now  = trim_event || trim_pending;
+  assign trim_next = trim_event ? trim_in : trim_value;
+
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync) begin
+      state         <= WAIT;
+      settle_count  <= '0;
+      restart       <= 1'b0;
+      cycle         <= '0;
+      running       <= 1'b0;
+      bit_index     <= 3'd6;
+      trim          <= 7'(FIRST_TRIAL);
+      half          <= 1'b0;
+      busy          <= 1'b1;
+      cal_done      <= 1'b0;
+      cal_fault     <= 1'b0;
+      load_seen     <= 1'b0;
+      trim_pending  <= 1'b0;
+      trim_value    <= '0;
+      start_pending <= 1'b0;
     end else begin
       if (running) begin
         cycle <= (cycle == 7'(LAST_CYCLE)) ? '0 : cycle + 7'd1;
@@ -253,26 +392,44 @@ module rowramp_ctrl (
         end
       end
 
-      if (ramp_end) cal_code <= final_code[4];
+      // settle count, cleared while the bias is low
+      if (!bias_ok)      settle_count <= '0;
+      else if (!settled) settle_count <= settle_count + 1'b1;
+
+      // loads and starts that cannot be served now are held
+      if (trim_event) begin
+        trim_pending <= 1'b1;
+        trim_value   <= trim_in;
+      end
+      if (start_event) start_pending <= 1'b1;
 
       case (state)
         WAIT: begin
-          if (trim_load) begin
-            trim      <= trim_in;
-            half      <= 1'b1;
-            load_seen <= 1'b1;
-            state     <= VERIFY;
-          end else if (wait_count == 10'(WAIT_CYCLES - 1)) begin
-            trim      <= 7'b1000000;
-            half      <= 1'b0;
-            state     <= TRIAL;
-          end else begin
-            wait_count <= wait_count + 10'd1;
+          restart <= 1'b0;
+          if (trim_now) begin
+            trim         <= trim_next;
+            half         <= 1'b1;
+            load_seen    <= 1'b1;
+            trim_pending <= 1'b0;
+            settle_count <= '0;
+          end else if (ready && !running) begin
+            bit_index <= 3'd6;
+            if (load_seen) state <= VERIFY;
+            else           state <= TRIAL;
           end
         end
 
-        TRIAL: begin
-          if (ramp_end) begin
+        TRIAL, VERIFY: begin
+          if (!bias_ok) restart <= 1'b1;
+          if ((codes_ready || !running) && (restart || !bias_ok)) begin
+            // the bias fell: the start-up begins again from the wait
+            state        <= WAIT;
+            settle_count <= '0;
+            if (!load_seen) begin
+              trim <= 7'(FIRST_TRIAL);
+              half <= 1'b0;
+            end
+          end else if (codes_ready && state == TRIAL) begin
             if (bit_index == 3'd0) begin
               trim  <= kept_trim;
               half  <= 1'b1;
@@ -281,13 +438,7 @@ module rowramp_ctrl (
               trim      <= kept_trim | (7'd1 << (bit_index - 3'd1));
               bit_index <= bit_index - 3'd1;
             end
-          end else if (!running) begin
-            running <= 1'b1;
-          end
-        end
-
-        VERIFY: begin
-          if (ramp_end) begin
+          end else if (codes_ready) begin
             cal_done  <= 1'b1;
             cal_fault <= !load_seen && (trim == 7'd0 || trim == 7'd127);
             state     <= IDLE;
@@ -297,11 +448,7 @@ module rowramp_ctrl (
         end
 
         CONVERT: begin
-          if (ramp_end) begin
-            code0 <= final_code[0];
-            code1 <= final_code[1];
-            code2 <= final_code[2];
-            code3 <= final_code[3];
+          if (codes_ready) begin
             state <= IDLE;
           end else if (!running) begin
             running <= 1'b1;
@@ -309,18 +456,21 @@ module rowramp_ctrl (
         end
 
         default: begin
-          if (running) begin
-            // the last conversion is still recovering
-          end else if ((trim_load && !load_q) || load_request) begin
-            trim      <= trim_in;
-            half      <= 1'b1;
-            load_seen <= 1'b1;
-            busy      <= 1'b1;
-            cal_done  <= 1'b0;
-            state     <= VERIFY;
-          end else if (start) begin
-            busy    <= 1'b1;
-            state   <= CONVERT;
+          // a conversion waits for the bias, and a load goes ahead of a start
+          if (idle && ready) begin
+            if (trim_now) begin
+              trim         <= trim_next;
+              half         <= 1'b1;
+              load_seen    <= 1'b1;
+              trim_pending <= 1'b0;
+              busy         <= 1'b1;
+              cal_done     <= 1'b0;
+              state        <= VERIFY;
+            end else if (start || start_pending) begin
+              busy          <= 1'b1;
+              start_pending <= 1'b0;
+              state         <= CONVERT;
+            end
           end
         end
       endcase

@@ -8,7 +8,7 @@
 // instance in spice/rowramp_ctrl_cosim.spice.
 
 module rowramp_ctrl_cosim (
-  input  logic [20:0] din,
+  input  logic [21:0] din,
   output logic [29:0] dout
 );
 
@@ -20,6 +20,7 @@ module rowramp_ctrl_cosim (
   rowramp_ctrl ctrl (
     .clk        (din[18]),
     .rst_n      (din[17]),
+    .bias_good  (din[21]),
     .start      (din[16]),
     .trim_load  (din[15]),
     .trim_in    (din[14:8]),

@@ -6,7 +6,7 @@
 * slope follows R and C_f alone.
 
 .subckt cgm_reference avdd avss ibias_ota ibias_cmp0 ibias_cmp1 ibias_cmp2
-+ ibias_cmp3 ibias_cmp4 iref_ramp
++ ibias_cmp3 ibias_cmp4 iref_ramp isense bias_good
 
 * ----------------------------------------------------------------------------
 * Beta multiplier, 10 uA a branch
@@ -85,5 +85,73 @@ xpc   pc   pc   avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 p
 xpr1  prd       vp  avdd avdd sky130_fd_pr__pfet_01v8     w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
 xpr2  prd       pc  avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=2 ad=0.65 as=0.65 pd=4.98 ps=4.98 $ 2.25, as the CTAT part lost 7% to the lower V_SD
 xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ lvt, L 4 for gain
+
+* ----------------------------------------------------------------------------
+* Bias good
+* ----------------------------------------------------------------------------
+* Three conditions must hold together: st is low, sup (avdd less 0.9 V) turns
+* xsc on, and the DAC's 24-unit copy (isense) sinks more than about half of
+* its share of iref_ramp. While they hold, a copy of the core current charges
+* xctim, and the timer passes when xctim reaches the gate threshold. A failed
+* condition discharges xctim at once. The delay covers the reference's own
+* settling after its kick releases, which no static threshold resolves to
+* 0.1%. In the zero-current state xctim has no charging current, so bias_good
+* stays low.
+*
+* bias_good also waits for quiet, which is low while avdd still rises. xcsl
+* feeds C dV/dt into xsld, and xslm sinks 12 times that against a small
+* copy of the core current from xslp. quiet stayed low through 40 us supply
+* ramps at every corner run. After the supply stops, the current in xsld
+* decays as 1/t, so quiet rises 1 to 4 us later. Without this check a slow
+* supply ramp passes the level checks while the ramp current still follows
+* avdd.
+
+* gate line against the reference
+xmt1  mt   vp   avdd avdd sky130_fd_pr__pfet_01v8     w=0.42 l=6.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.058 of xpr1, half of the 24-unit share
+xmt2  mt   pc   avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.058 of xpr2
+xmtc  isense vp mt   avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* supply level
+xms1  ms   vp   avdd avdd sky130_fd_pr__pfet_01v8     w=0.525 l=2 ad=0.15 as=0.15 pd=1.63 ps=1.63  $ a quarter of xpr1
+xms2  ms   pc   avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5625 l=2 ad=0.16 as=0.16 pd=1.69 ps=1.69 $ a quarter of xpr2
+xmsc  msd  vp   ms   avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsd   msd  msd  avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ strong inversion for the 1:1 copy
+xss   sup  msd  avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs1  avdd sup1 avss      sky130_fd_pr__res_high_po w=0.35 l=237                                     $ 0.46 Mohm in all, 0.9 V at 1.9 uA
+xrs2  sup1 sup  avss      sky130_fd_pr__res_high_po w=0.35 l=237
+xsc   supc sup  avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ turns on 0.5 V above avss
+xsp   supc vp   avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ weak pull-up from the core
+
+* any condition failed
+xnr1  ok_n1 st    avdd  avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnr2  ok_n2 isense ok_n1 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnr3  ok    supc  ok_n2 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnr4  ok    st    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnr5  ok    isense avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnr6  ok    supc  avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xiok1 ok_b  ok    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xiok2 ok_b  ok    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* timer
+xtim  tsrc  vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L of an eighth of xp2, small gate
+xton  tim   ok_b  tsrc  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrst tim   ok_b  avss  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF, bias_good 0.05 to 0.2 us after the DAC settles
+
+* supply slew
+xcsl  slew  avdd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF
+xsld  slew  slew  avss  avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslm  quiet slew  avss  avss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xslp  quiet vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output, full avdd swing
+* The quiet inputs are long to limit the crowbar current while quiet rises
+* slowly, which dipped avdd by 1 mV through a 10 ohm source.
+xib1  bg_b  tim   nand  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xib5  nand  quiet avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib2  bg_b  tim   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xib6  bg_b  quiet avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib3  bias_good bg_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xib4  bias_good bg_b avdd avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.7 ps=3.7
 
 .ends cgm_reference

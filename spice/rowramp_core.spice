@@ -7,12 +7,13 @@
 
 .subckt rowramp_core avdd avss dvdd dvss vin0 vin1 vin2 vin3 vcal vbot
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ trip0 trip1 trip2 trip3 trip4 ramp
++ trip0 trip1 trip2 trip3 trip4 ramp bias_good
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xref avdd avss ibias_ota ibias_cmp0 ibias_cmp1 ibias_cmp2 ibias_cmp3 ibias_cmp4 iref_ramp cgm_reference
+xref avdd avss ibias_ota ibias_cmp0 ibias_cmp1 ibias_cmp2 ibias_cmp3 ibias_cmp4 iref_ramp dac_sense bias_good
++ cgm_reference
 cw_bota ibias_ota avss 40f
 cw_b0   ibias_cmp0 avss 60f
 cw_b1   ibias_cmp1 avss 60f
@@ -20,6 +21,8 @@ cw_b2   ibias_cmp2 avss 60f
 cw_b3   ibias_cmp3 avss 60f
 cw_b4   ibias_cmp4 avss 60f
 cw_bref iref_ramp avss 30f
+cw_bsen dac_sense avss 30f
+cw_bg   bias_good avss 20f
 
 * ----------------------------------------------------------------------------
 * Switch drivers
@@ -54,7 +57,7 @@ cw_stb   steer_db dvss 20f
 * Ramp
 * ----------------------------------------------------------------------------
 xdac avdd avss iref_ramp trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d half_d
-+ steer_d steer_db isum vbot trim_dac
++ steer_d steer_db isum vbot dac_sense trim_dac
 xint avdd avss vbot isum ramp_out ramp_out rst_d rst_db ibias_ota ramp_integrator
 
 * ramp bus, 300 um in two sections

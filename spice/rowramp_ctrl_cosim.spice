@@ -5,7 +5,7 @@
 * library). Bridge delays are set, since XSPICE defaults to 1 ns. Each
 * control leaves through 200 ohm, the drive of a small logic cell.
 
-.subckt rowramp_ctrl_cosim dvdd dvss clk rst_n start trim_load
+.subckt rowramp_ctrl_cosim dvdd dvss clk rst_n bias_good start trim_load
 + trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 delay_load delay_in1 delay_in0
 + trip4 trip3 trip2 trip1 trip0 code_sel1 code_sel0
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
@@ -15,12 +15,12 @@
 .model to_logic adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd} rise_delay=20p fall_delay=20p
 .model to_analog dac_bridge out_low=0 out_high={dvdd} t_rise=80p t_fall=80p
 
-a_in [code_sel1 code_sel0 clk rst_n start trim_load trim_in6 trim_in5 trim_in4 trim_in3
+a_in [bias_good code_sel1 code_sel0 clk rst_n start trim_load trim_in6 trim_in5 trim_in4 trim_in3
 + trim_in2 trim_in1 trim_in0 delay_load delay_in1 delay_in0 trip4 trip3 trip2 trip1 trip0]
-+ [d_sel1 d_sel0 d_clk d_rst_n d_start d_trim_load d_ti6 d_ti5 d_ti4 d_ti3
++ [d_bias_good d_sel1 d_sel0 d_clk d_rst_n d_start d_trim_load d_ti6 d_ti5 d_ti4 d_ti3
 + d_ti2 d_ti1 d_ti0 d_delay_load d_di1 d_di0 d_trip4 d_trip3 d_trip2 d_trip1 d_trip0] to_logic
 
-a_ctrl [d_sel1 d_sel0 d_clk d_rst_n d_start d_trim_load d_ti6 d_ti5 d_ti4 d_ti3
+a_ctrl [d_bias_good d_sel1 d_sel0 d_clk d_rst_n d_start d_trim_load d_ti6 d_ti5 d_ti4 d_ti3
 + d_ti2 d_ti1 d_ti0 d_delay_load d_di1 d_di0 d_trip4 d_trip3 d_trip2 d_trip1 d_trip0]
 + [d_samp d_az d_sel d_ramp_reset d_steer d_half d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_busy d_cal_done d_cal_fault d_cal6 d_cal5 d_cal4 d_cal3 d_cal2 d_cal1 d_cal0

@@ -31,7 +31,7 @@ def bus(times, changes, supply=1.8):
     return [np.where((codes >> (6 - bit)) & 1, supply, 0.0) for bit in range(7)]
 
 
-STEERS = (132.5e-9, 592.5e-9, 1052.5e-9)
+STEERS = (237.5e-9, 697.5e-9, 1157.5e-9)
 
 
 def trip_column(times, steer, effective):
@@ -43,19 +43,19 @@ def trip_column(times, steer, effective):
 
 def circuit_columns(over_code=127, pattern=(1, 40, 85, 124), under_code=0, top_code=126,
                     effective=PATTERN_INPUT, top_effective=126.5, pulses=()):
-    times = np.arange(0, SETTLE + 1415e-9, 0.05e-9)
+    times = np.arange(0, SETTLE + 1525e-9, 0.05e-9)
     steer = np.zeros_like(times)
     select = np.zeros_like(times)
     for start in STEERS:
         steer[(times >= SETTLE + start) & (times < SETTLE + start + 325e-9)] = 1.8
         select[(times >= SETTLE + start - 10e-9) & (times < SETTLE + start + 325e-9)] = 1.8
-    cal_done = np.where(times >= SETTLE + 457.6e-9, 1.8, 0.0)
-    cal = bus(times, [(SETTLE + 457.6e-9, 112)])
+    cal_done = np.where(times >= SETTLE + 572.6e-9, 1.8, 0.0)
+    cal = bus(times, [(SETTLE + 565.1e-9, 112)])
     # code_sel shows channel 3, 2, 1, then 0, as in the deck, and after the
     # over-range conversion channel 1 and then channel 2
-    changes = [(917.6e-9, pattern[3]), (965e-9, pattern[2]), (980e-9, pattern[1]),
-               (995e-9, pattern[0]), (1377.6e-9, over_code), (1385.1e-9, under_code),
-               (1400.1e-9, top_code)]
+    changes = [(1025.1e-9, pattern[3]), (1070e-9, pattern[2]), (1085e-9, pattern[1]),
+               (1100e-9, pattern[0]), (1485.1e-9, over_code), (1495.1e-9, under_code),
+               (1510.1e-9, top_code)]
     code = bus(times, [(SETTLE + when, code) for when, code in changes])
     pattern_steer = SETTLE + STEERS[1]
     over_steer = SETTLE + STEERS[2]
@@ -81,7 +81,7 @@ def test_circuit_figures_known_answer():
     assert result["reference"] == 112
     assert result["codes"] == [1, 40, 85, 124]
     assert result["top"] == 126
-    assert result["fullscale"] == pytest.approx(325.1e-9, abs=0.1e-9)
+    assert result["fullscale"] == pytest.approx(327.6e-9, abs=0.1e-9)
     assert result["effective"] == pytest.approx(list(PATTERN_INPUT), abs=0.03)
     assert result["gain_error"] == pytest.approx(0.0, abs=0.03)
     assert result["offset"] == pytest.approx(0.0, abs=0.03)
@@ -97,9 +97,9 @@ def test_circuit_figures_gain_and_offset_from_trip_times():
 
 
 def test_full_scale_is_the_later_of_trip_and_register():
-    # the top channel trips at 128.6 LSB, after the register shows 127
-    result = circuit_figures(circuit_columns(top_effective=128.6), 1.8)
-    assert result["fullscale"] == pytest.approx((COUNT_DELAY + 128.6) * HALF_PERIOD - STEER_LAG, abs=0.1e-9)
+    # the top channel trips at 129.6 LSB, after the register shows 127
+    result = circuit_figures(circuit_columns(top_effective=129.6), 1.8)
+    assert result["fullscale"] == pytest.approx((COUNT_DELAY + 129.6) * HALF_PERIOD - STEER_LAG, abs=0.1e-9)
     with pytest.raises(DesignError):
         circuit_figures(circuit_columns(top_effective=None), 1.8)
 

@@ -307,13 +307,13 @@ def model_files(folder, dnl_at=((5, 0.3), (9, -0.45))):
     folder.mkdir(parents=True)
     inputs = np.arange(-2, 130, 0.25)
     codes = np.clip(np.floor(inputs), 0, 127).astype(int)
-    (folder / "transfer.csv").write_text(
+    (folder / "transfer_delay2.csv").write_text(
         "input_lsb,code\n" + "".join(f"{value},{code}\n" for value, code in zip(inputs, codes)))
     dnl = np.zeros(128)
     for code, value in dnl_at:
         dnl[code] = value
     inl = np.cumsum(dnl)
-    (folder / "density.csv").write_text("code,hits,dnl_lsb,inl_lsb\n" + "".join(
+    (folder / "density_delay2.csv").write_text("code,hits,dnl_lsb,inl_lsb\n" + "".join(
         f"{code},{4},{dnl[code]:.4f},{inl[code]:.4f}\n" for code in range(128)))
 
 
@@ -347,11 +347,11 @@ def test_model_worst_dnl(tmp_path, dnl_at):
 
 
 @pytest.mark.parametrize("name, change", [
-    ("density.csv", lambda text: "\n".join(text.splitlines()[:-1]) + "\n"),
-    ("density.csv", lambda text: text.replace("\n7,4,", "\n7,four,")),
-    ("density.csv", lambda text: text.replace("\n7,4,", "\n8,4,")),
-    ("transfer.csv", lambda text: text.replace("input_lsb,code", "input,code")),
-    ("transfer.csv", lambda text: text + "1.0,128\n"),
+    ("density_delay2.csv", lambda text: "\n".join(text.splitlines()[:-1]) + "\n"),
+    ("density_delay2.csv", lambda text: text.replace("\n7,4,", "\n7,four,")),
+    ("density_delay2.csv", lambda text: text.replace("\n7,4,", "\n8,4,")),
+    ("transfer_delay2.csv", lambda text: text.replace("input_lsb,code", "input,code")),
+    ("transfer_delay2.csv", lambda text: text + "1.0,128\n"),
 ])
 def test_garbled_model_file_fails(tmp_path, name, change):
     spec = project(tmp_path)

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from rowramp.flow import (ROOT, FlowError, cell_summary, drc_report_violations, read_text,
+from rowramp.flow import (CORNERS, ROOT, FlowError, cell_summary, drc_report_violations, read_text,
                           route_log_violations, route_violations, session_problems, worst_over,
                           worst_slack)
 
@@ -88,6 +88,11 @@ def test_missing_slack_line_fails():
 def test_unusable_slack_fails(value):
     with pytest.raises(FlowError):
         worst_slack(f"worst slack max {value}\n", "max")
+
+
+def test_every_fast_view_is_timed():
+    assert CORNERS == ("slow", "fast", "fast_hot")
+    assert worst_over({"slow": 0.4, "fast": 0.2, "fast_hot": -0.1}) == ("fast_hot", -0.1)
 
 
 def test_worst_corner_in_either_order():

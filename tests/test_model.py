@@ -168,12 +168,21 @@ def test_model_search_matches_the_rule_on_its_equation(tmp_path):
         found = run_model(tmp_path / f"scale_{scale}", parameters)
         assert (found.trim, found.reference_code) == expected_search(parameters)
         assert found.cal_fault == 0
-        assert found.calibration_us == pytest.approx(6.6225, abs=0.01)
+        assert found.calibration_us == pytest.approx(3.7425, abs=0.01)
         trim = found.trim
         assert found.pattern == [latched(parameters.delay(trim, code + 0.5, half=1)) for code in (1, 40, 85, 124)]
         trims.append(found.trim)
     # a slow ramp needs more trim
     assert trims[0] > trims[1] + 20 > trims[2] + 40
+
+
+def test_model_search_waits_for_bias_good(tmp_path):
+    parameters = scaled(1.0)
+    settled = run_model(tmp_path / "settled", parameters)
+    late = run_model(tmp_path / "late", parameters, bias_good=2e-6)
+    assert (late.trim, late.reference_code) == (settled.trim, settled.reference_code)
+    # the wait counts from the bias_good rise, 2 us after the run starts
+    assert late.calibration_us - settled.calibration_us == pytest.approx(2.0, abs=0.05)
 
 
 def test_model_search_at_the_ends_of_the_dac(tmp_path):

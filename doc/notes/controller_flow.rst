@@ -30,7 +30,9 @@ steer is low, otherwise edges plus one unless saturated). The falling-edge
 registers then only load or toggle from those registers, and the arithmetic
 gets a full period.
 
-The controller now carries this change. Before it went in, the change was
+The controller carried this change until the count was rebuilt with a
+count of its own in each edge domain (note "Controller: half-period paths
+at the slowest view"). Before it went in, the change was
 run in the flow on a copy of the controller with the same settings and
 SDC. It routed without violations, with a worst setup slack of +0.17 ns
 (slow corner) and a worst hold slack of +0.23 ns (fast corner), in 1128
@@ -44,14 +46,22 @@ count on both edges.
 4 Margin
 --------
 
-The setup slack of +0.17 ns at the slow corner depends on how synthesis
-maps the count logic, not on its function alone. A rewrite of the
-rising-edge count register that loads edges from edges_next, its one
-definition, instead of repeating the increment, was proven equivalent to
-the controller by Yosys (equiv_make, equiv_induct over 5 cycles, all 375
-equivalence cells proven). Run in the flow with the same settings (`signoff
-sim signoff/rowramp.toml flow`), it routed without violations in 1132
-cells, but its worst setup slack at the slow corner was -0.099 ns (fast
-corner +1.13 ns, hold +0.20 ns). The rewrite was not kept, and the
-controller repeats the increment in edges_next and in the edges register.
-A change to the count logic needs a flow run before it goes in.
+The worst setup path of that run, +0.17 ns at the slow corner, was on the
+SDC's maximum delay from the Gray registers to the trip latches, not on
+the count arithmetic that section 3 moved (design review W11). A rising-edge count register that loads edges from edges_next, its
+one definition, instead of repeating the increment, was proven equivalent
+to the controller by Yosys (equiv_make, equiv_induct over 5 cycles, all 375
+equivalence cells proven). Run in the flow with the same settings, it
+routed without violations in 1132 cells with a worst setup slack of
+-0.099 ns at the slow corner (fast corner +1.13 ns, hold +0.20 ns). The
+rewrite was not kept. A change to the count logic needs a flow run before
+it goes in.
+
+5 Corners
+---------
+
+Those runs took setup at ss_100C_1v60, but ss_n40C_1v60 is the slower
+view at 1.60 V, and they took hold at ff_n40C_1v95 alone. The flow now
+repairs at ss_n40C_1v60 and ff_n40C_1v95, and rowramp.flow times the
+routed design at those two views and at ff_100C_1v95. Note
+"Controller: half-period paths at the slowest view" gives the result.

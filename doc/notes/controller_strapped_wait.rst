@@ -1,33 +1,35 @@
 Controller: strapped trim and the start-up wait
 ===============================================
 
-1 Observation
--------------
+1 Failure
+---------
 
-With trim_load held high while reset ends, the controller loads trim_in
-and runs its verify conversion at once. The first steering edge comes
-112.5 ns after reset, and cal_done rises about 0.5 us after reset. The
-logic bench expects the 3 us start-up wait first, so this check fails and
-is kept as a listed miss in signoff/pending.
+With trim_load held high while reset ends, the controller loaded trim_in
+and ran its verify conversion at once. The first steering edge came
+112.5 ns after reset and cal_done rose about 0.5 us after it, while the
+ramp current out of the trim DAC was still 88 to 93% low (design review
+W1). The logic bench expected the 3 us start-up wait first, and this check
+was a listed miss.
 
 2 Cause
 -------
 
-The wait state tests trim_load ahead of its wait count. The wait exists
-for the search, whose MSB trial moves by about two codes for a 1% low
-current (design review R8). A loaded trim makes no decision on the ramp,
-so the controller skips the wait.
+The wait state tested trim_load ahead of its wait count. The wait existed
+for the search alone, because a loaded trim makes no decision on the ramp,
+and the whole-circuit benches relied on the early verify to stay short.
 
-3 Status
---------
+3 Fix
+-----
 
-The behaviour is kept. The typ and calibrated benches start from an
-operating point with the reference settled and rely on the early verify,
-and a 3 us wait would add 600 idle clock cycles of whole-circuit transient
-to each of their runs. A board that straps trim_load must therefore hold
-rst_n low until the reference has started (2 us after the supplies reach
-their range), as the pin table says. Until the controller waits in both
-cases, the logic_bench row stays pending. The planted fault that leaves
-the half-unit cell off after a loaded trim is reported by the bench
-(failures 4 against 1) but counts as no catch while the row fails without
-it, so it is pending too.
+Every path from reset now waits on bias_good from the analog core. The
+controller synchronises it and counts SETTLE_CYCLES clock cycles while it
+is high, with the code of the first conversion already on the DAC (trim 64
+with the half-unit cell off for the search, the loaded code with the cell
+on for a loaded trim). The count is cleared while bias_good is low, by a
+load during the wait and when a start-up begins again. A trim strapped
+through reset reaches the sequencer through a synchroniser of the same
+depth as bias_good, so the strapped and the searched start-up reach their
+first steering edge on the same clock edge. With bias_good high, that edge
+is SETTLE_CYCLES + 27 rising edges after the first rising edge that
+follows the release of rst_n. The logic bench checks this time exactly on
+the searched, strapped and loaded paths and has no listed miss.

@@ -45,13 +45,30 @@ through 100 ohm with 10 pF at the pin.
 | vcal | analog input | calibration reference, vbot + 0.7 V |
 | vbot | analog input | bottom of the span, 0.45 V, source resistance at most 100 ohm with 10 pF at the pin |
 | clk | input | 200 MHz, both edges used |
-| rst_n | input | asynchronous reset, low active, starts the calibration on release |
-| start | input | starts a conversion of the four channels |
-| trim_load, trim_in[6:0] | input | load a trim code in place of the search; held high while reset ends, it is verified at once with no start-up wait, so rst_n must then stay low until 2 us after the supplies are in range |
-| delay_load, delay_in[1:0] | input | count-start delay, 1 to 4 half-periods (default 2) |
-| code0 to code3[6:0] | output | latched codes, binary |
+| rst_n | input | reset, low active; asserts at once and releases through a two-flop synchroniser, then starts the calibration |
+| start | input | starts a conversion of the four channels; a start that arrives while busy is held (one request) and runs when the controller is idle; a level held high converts back to back |
+| trim_load, trim_in[6:0] | input | load a trim code in place of the search; trim_load passes a two-flop synchroniser and trim_in must be stable while it is high; a load while busy is held until the search or conversion ends |
+| delay_load, delay_in[1:0] | input | count-start delay: delay_in 0 gives 1 half-period, 1 to 3 give 2 (the default); synchronised and held while busy like trim_load |
+| code0 to code3[6:0] | output | codes of the last pattern conversion, binary, valid 327.5 ns after the steering edge and read once busy falls |
 | cal_code[6:0], trim[6:0] | output | calibration channel code of the last conversion, trim in use |
 | cal_done, cal_fault, busy | output | calibration finished, search ended at trim 0 or 127, conversion running |
+
+### 2.1 Start-up
+
+Inside the macro the reference raises bias_good (avdd domain) once it has
+started, the trim DAC's gate line carries most of its current, the supply
+has stopped rising and an analog timer has run. The controller
+synchronises bias_good, counts 16 clock cycles while it stays high and
+only then starts the search or verifies a loaded trim, whether the trim is
+searched, strapped high through reset or loaded during the wait. The DAC
+already carries the code of that first conversion during the count (trim
+64 with the half-unit cell off for the search). A fall of bias_good clears
+the count, and during the search or the verify it starts the calibration
+again. A conversion requested while the bias is not ready waits for it.
+
+The board must ramp avdd and dvdd monotonically from 0 V into their range
+in 20 us or less. rst_n may be released at any time, before or after the
+supplies are in range, because the controller waits for bias_good.
 
 ## 3 Results
 
@@ -64,29 +81,34 @@ estimated wire loads, with the ramp integrator as its extracted layout in
 every bench (signoff prints such mixed runs as "on the schematic"). Model
 figures come from the real-number model with parameters fitted at that
 corner. The logic rows come from the controller RTL in Icarus and from
-the stock OpenROAD flow. All figures are from `signoff run --release
+the stock OpenROAD flow. The figures are from `signoff run --release
 signoff/rowramp.toml` on commit bf8dd95, which doc/datasheet.rst also
-reads.
+reads, except the rows that the start-up and latching repairs moved:
+conversion_time, calibration_time, reference_startup,
+ramp_current_settling and the logic and flow rows come from `signoff sim`
+runs on the repaired tree, at tt where a single figure is given. The
+other corners of those rows are in the CI run of that tree.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | Bench |
 |---|---|---|---|---|---|---|---|
 | conversion_typical | at most 2 LSB | 1 LSB | | | | | typ, trim 59 from make calib |
 | analog_power | at most 3 mW | 1.615 mW | | | | | typ |
 | channels_calibrated | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
-| conversion_time | at most 330 ns | 325.0 ns | 325.0 ns | 325.0 ns | 325.0 ns | 325.0 ns | calibrated |
+| conversion_time | at most 330 ns | 327.5 ns | | | | | calibrated |
 | reference_code | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | calibrated, trim from the model |
 | model_agreement | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
 | ramp_linearity | at most 0.5% | 0.0020% | 0.0019% | 0.018% | 0.0012% | 0.017% | ramp |
 | comparator_offset | within 5 mV at 3 sigma | -1.28 to -0.33 mV | | | | | offset, 30 samples |
-| reference_startup | at most 2 us | 1.46 us | 1.58 us | 1.28 us | 1.59 us | 1.46 us | startup |
+| reference_startup | at most 2 us | 1.39 us | 1.73 us | 1.16 us | 1.58 us | 1.37 us | startup |
+| ramp_current_settling | within 0.1% | 0.0005% | 0.0009% | 0.0003% | -0.0001% | 0.0014% | startup, 1 and 20 us ramps, worst |
 | ota_phase_margin | at least 60 deg | 83.4 deg | 85.9 deg | 81.0 deg | 80.6 deg | 86.0 deg | ota_loop |
-| calibration_time | at most 8 us | 6.62 us | 6.62 us | 6.62 us | 6.62 us | 6.62 us | model |
+| calibration_time | at most 8 us | 7.01 us | | | | | model, from the start of a 1 us supply ramp |
 | dnl (stretch) | at most 0.5 LSB | 0.030 LSB | 0.031 LSB | 0.031 LSB | 0.026 LSB | 0.030 LSB | model |
-| logic_bench | 0 failures | 1 (listed miss) | | | | | logic |
+| logic_bench | 0 failures | 0 | | | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | | | logic |
 | flow_violations | 0 | 0 | | | | | flow |
-| flow_setup_slack | at least 0 ns | +0.166 ns | | | | | flow |
-| flow_hold_slack | at least 0 ns | +0.226 ns | | | | | flow |
+| flow_setup_slack | at least 0 ns | +0.092 ns | | | | | flow |
+| flow_hold_slack | at least 0 ns | +0.152 ns | | | | | flow |
 | trim_window | 8 to 119 | 59 | 99 | 23 | 20 | 103 | calibrated |
 | ramp_start_shift | within 0.5 mV | -0.075 mV | -0.262 mV | -0.007 mV | -0.056 mV | -0.098 mV | ramp |
 | comparator_offset_corners | within 5 mV at 3 sigma | | -0.75 to -0.29 mV | -3.89 to -0.21 mV | | | offset, 30 samples |
@@ -95,13 +117,11 @@ reads.
 | count_start_offset | within 1.5 ns | -1.17 ns | +0.23 ns | -0.98 ns | -0.04 ns | -0.30 ns | model |
 | dac_step (unmet) | at most 1.04 units | 1.03 to 1.78 units | | | | | dac, 30 samples |
 
-That run ends SIGNOFF FAIL, because a release run fails on every open
-item. The open items are the logic bench's listed miss (a trim strapped
-through reset skips the start-up wait, kept by design and described in
-doc/notes/controller_strapped_wait.rst), the planted logic fault that the
-logic bench reports but signoff cannot count while that row fails, and
-dac_step, which is recorded as out of reach after three attempts. A run
-without --release ends SIGNOFF OPEN on the same items. The drawn core
+That run ended SIGNOFF FAIL on the logic bench's listed miss (a trim
+strapped through reset skipped the start-up wait), the planted logic
+fault that could not be counted while that row failed, and dac_step. The
+start-up wait now covers every path, so the only open item left is
+dac_step, which is recorded as out of reach after three attempts. The drawn core
 passes `signoff run --release signoff/ramp_integrator.toml` (SIGNOFF PASS:
 zero DRC errors in both decks, an LVS match, and a loop margin of at
 least 80 degrees on its extraction).
@@ -145,10 +165,13 @@ reads 126 and trips before the count ends, and one 25 mV below vbot reads
 0 at every corner. The time from the last spurious trip after the select
 edge to the arming edge is at least 7.5 ns.
 
-The controller routes in the stock flow in 1128 cells including taps, at
-the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
-corners with a 5% derate. Both lie outside the macro's range, because the
-kit has no views closer to it.
+The controller routes in the stock flow in 1362 cells including taps
+(13967 um2). Setup is timed at ss_n40C_1v60, the slowest view at or below
+the macro's lowest supply, and hold at ff_n40C_1v95 and ff_100C_1v95, each
+with a 5% derate: setup slack +0.092 ns, hold slack +0.152 ns and no route
+violation (`signoff sim` of the flow bench on the tree of this release
+repair). At ss_n40C_1v60 the decoded codes reach their pins about 331 ns
+after the ramp starts (doc/notes/controller_code_pins.rst).
 
 The transistor start-up search (make calib) is recorded in
 tests/cases/calib_record.csv, which also keeps the runs of earlier
@@ -212,13 +235,14 @@ targets are listed below.
 
 | Target | Action |
 |---|---|
-| make calib CORNER=tt VDD=1.8 T=27 | full start-up search on transistors (about 13 minutes), appended to tests/cases/calib_record.csv; at tt, 1.8 V and 27 C it also rewrites tests/cases/typ_trim.spice |
+| make calib CORNER=tt VDD=1.8 T=27 | full start-up search on transistors (about 8 minutes), appended to tests/cases/calib_record.csv; at tt, 1.8 V and 27 C it also rewrites tests/cases/typ_trim.spice |
 | make tables CORNER=ss T=-20 | gm/ID, fT and comparator-delay tables in build/tables |
 | make size | device widths written from the tables into the tagged SPICE lines |
 | make cosim | the Verilated controller library |
 | make layout | build/gds/ramp_integrator.gds from layout/ramp_integrator.py |
 | make drc, make lvs, make pex | the drawn core's checks through signoff; make pex also writes build/extracted/ramp_integrator.spice |
 | make layout_png | doc/ramp_integrator_layout.png from the GDS |
+| make powerup | the whole circuit at tt from zero supply: supply ramp, reset release, the wait for the bias and the search, appended to tests/cases/powerup_record.csv with its result, failures too |
 | make crossings | the short benches and the calibrated bench at the supply and temperature crossings that are not corners (about 15 minutes on 4 cores), appended to tests/cases/crossings_record.csv |
 | make model | the real-number model and the logic bench, compiled by Icarus with the default parameters |
 | make flow | the controller through the stock OpenROAD flow, into build/flow |
