@@ -77,13 +77,17 @@ xpc   pc   pc   avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 p
 * ----------------------------------------------------------------------------
 * Ramp branch, PTAT plus CTAT
 * ----------------------------------------------------------------------------
-* Equal parts of each keep iref_ramp within 1% from -20 to 85 C. The width
-* sets 5.9 uA, that is 192 units of the trim DAC at 30.8 nA. The shared
-* cascode takes its gate from vp, so the two mirrors keep a V_SD of
-* V_SG(xp2) - V_SG(xcr), about 0.4 V at every supply.
+* The CTAT part is set a little above half, so that iref_ramp falls by
+* about 0.8% from 27 to 85 C and rises as much at -20 C. The trim DAC's
+* mirror ratio moves the other way by about as much, because its diode's
+* drain follows the gate line plus the native follower's V_GS, both falling
+* with temperature, while the outputs sit at vbot. The widths set 5.9 uA,
+* that is 192 units of the trim DAC at 30.8 nA. The shared cascode takes
+* its gate from vp, so the two mirrors keep a V_SD of V_SG(xp2) - V_SG(xcr),
+* about 0.4 V at every supply.
 
-xpr1  prd       vp  avdd avdd sky130_fd_pr__pfet_01v8     w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xpr2  prd       pc  avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=2 ad=0.65 as=0.65 pd=4.98 ps=4.98 $ 2.25, as the CTAT part lost 7% to the lower V_SD
+xpr1  prd       vp  avdd avdd sky130_fd_pr__pfet_01v8     w=1.845 l=2 ad=0.54 as=0.54 pd=4.27 ps=4.27 $ PTAT share 0.50 at 27 C
+xpr2  prd       pc  avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.535 l=2 ad=0.74 as=0.74 pd=5.65 ps=5.65 $ CTAT share 0.50, TC of the total -0.016%/K
 xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ lvt, L 4 for gain
 
 * ----------------------------------------------------------------------------
