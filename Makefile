@@ -72,13 +72,18 @@ calib: $(BENCH_INPUTS)
 # ----------------------------------------------------------------------------
 # Power-up record
 # ----------------------------------------------------------------------------
-# The whole circuit from zero supply at tt: supply ramp, reset release, the
-# wait for bias_good and the search, 8 us of transient. A failed run
-# is recorded as well, and then fails the target.
+# The whole circuit from zero supply: supply ramp, reset release, the wait
+# for bias_good and the search, 8 us of transient. CORNER, VDD and T pick
+# the condition as for make calib. A failed run is recorded as well, and
+# then fails the target.
+POWERUP_OUT = build/powerup_$(CORNER)_$(VDD)_$(T)
+
 powerup: $(BENCH_INPUTS)
-	signoff sim $(CONFIG) powerup --corner tt --out build/powerup || true
-	$(PYTHON) -m rowramp.calib_record --bench powerup --run build/powerup --corner tt \
-	    --vdd 1.8 --temp 27 --commit "$$(git rev-parse --short HEAD 2>/dev/null)" \
+	@test -n "$(CALIB_CORNER)" || { echo "make powerup: CORNER must be tt, ss or ff"; exit 1; }
+	signoff sim $(CONFIG) powerup --corner $(CALIB_CORNER) --at vdd=$(VDD) --at dvdd=$(VDD) \
+	    --at temp=$(T) --out $(POWERUP_OUT) || true
+	$(PYTHON) -m rowramp.calib_record --bench powerup --run $(POWERUP_OUT) --corner $(CALIB_CORNER) \
+	    --vdd $(VDD) --temp $(T) --commit "$$(git rev-parse --short HEAD 2>/dev/null)" \
 	    --record tests/cases/powerup_record.csv
 
 # ----------------------------------------------------------------------------
