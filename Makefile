@@ -10,7 +10,7 @@ GDS     := build/gds/ramp_integrator.gds
 CORNER  ?= tt
 VDD     ?= 1.8
 T       ?= 27
-RTL     := rtl/rowramp_ctrl.sv rtl/trip_latch.sv rtl/rowramp_ctrl_cosim.sv
+RTL     := rtl/rowramp_ctrl.sv rtl/trip_latch.sv rtl/load_capture.sv rtl/rowramp_ctrl_cosim.sv
 COSIM   := build/cosim/rowramp_ctrl.so
 
 .PHONY: all cosim typ test signoff calib powerup crossings tables size layout drc lvs pex layout_png model datasheet clean
@@ -28,7 +28,7 @@ $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cp $(RTL) build/cosim/
 	cd build/cosim && ngspice vlnggen -- -Wall --top-module rowramp_ctrl_cosim \
-	    rowramp_ctrl_cosim.sv rowramp_ctrl.sv trip_latch.sv > vlnggen.log 2>&1 \
+	    rowramp_ctrl_cosim.sv rowramp_ctrl.sv trip_latch.sv load_capture.sv > vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
 	mv build/cosim/.so $@
@@ -137,8 +137,8 @@ flow: build/python.stamp
 # ----------------------------------------------------------------------------
 # The model bench compiles its own copy with the block parameters of its
 # corner; this build, with the default parameters, checks the sources.
-MODEL_SRC := model/rowramp_model.sv model/model_bench.sv rtl/rowramp_ctrl.sv rtl/trip_latch.sv
-LOGIC_SRC := model/rowramp_model.sv model/logic_bench.sv rtl/rowramp_ctrl.sv rtl/trip_latch.sv
+MODEL_SRC := model/rowramp_model.sv model/model_bench.sv rtl/rowramp_ctrl.sv rtl/trip_latch.sv rtl/load_capture.sv
+LOGIC_SRC := model/rowramp_model.sv model/logic_bench.sv rtl/rowramp_ctrl.sv rtl/trip_latch.sv rtl/load_capture.sv
 
 model: build/model/model_bench.vvp build/model/logic_bench.vvp
 

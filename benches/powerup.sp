@@ -50,7 +50,7 @@ xctrl dvdd 0 clk rst_n bias_good low low
 + low low low low low low low low low low
 + trip4 trip3 trip2 trip1 trip0 low low
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ busy cal_done cal_fault cal6 cal5 cal4 cal3 cal2 cal1 cal0
++ busy cal_done cal_fault bias_lost cal6 cal5 cal4 cal3 cal2 cal1 cal0
 + code6 code5 code4 code3 code2 code1 code0 rowramp_ctrl_cosim
 
 .control

@@ -5,6 +5,7 @@ export DESIGN_NAME = rowramp_ctrl
 export PLATFORM    = sky130hd
 
 export VERILOG_FILES = $(DESIGN_DIR)/../rtl/trip_latch.sv \
+                       $(DESIGN_DIR)/../rtl/load_capture.sv \
                        $(DESIGN_DIR)/../rtl/rowramp_ctrl.sv
 export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 

@@ -36,10 +36,10 @@ set_timing_derate -late  -net_delay  1.05
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-set chip_inputs  [get_ports {start trim_in[*] delay_in[*]}]
-set async_inputs [get_ports {rst_n bias_good trim_load delay_load}]
+set chip_inputs  [get_ports {start}]
+set async_inputs [get_ports {rst_n bias_good trim_load trim_in[*] delay_load delay_in[*]}]
 set chip_outputs [get_ports {busy cal_done cal_fault}]
-set code_outputs [get_ports {cal_code[*] code0[*] code1[*] code2[*] code3[*]}]
+set code_outputs [get_ports {bias_lost cal_code[*] code0[*] code1[*] code2[*] code3[*]}]
 set core_outputs [get_ports {samp az sel ramp_reset steer half trim[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
@@ -69,12 +69,12 @@ set_output_delay {*}$outside -min 0.0 $core_outputs
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
 # rst_n reaches only the three flops of the reset synchroniser, and
-# trim_load, delay_load and bias_good only the first flop of their own
-# synchronisers. Those flops may go metastable, so the paths get no hold
-# check and only a bound of one period on the wire. Recovery and removal of
-# every other register are timed from reset_sync or reset_fall as ordinary
-# paths.
-set first_stages [get_cells {reset_meta* reset_sync* reset_fall* trim_load_meta* delay_load_meta* bias_meta*}]
+# bias_good, the load pins and their data words only the first flop of
+# their own synchronisers. Those flops may go metastable, so the paths get
+# no hold check and only a bound of one period on the wire. Recovery and
+# removal of every other register are timed from reset_sync or reset_fall
+# as ordinary paths.
+set first_stages [get_cells {reset_meta* reset_sync* reset_fall* *capture.load_meta* *capture.data_meta* bias_meta*}]
 set_max_delay -ignore_clock_latency $period -from $async_inputs -to $first_stages
 set_false_path -hold -from $async_inputs -to $first_stages
 
@@ -135,3 +135,10 @@ set_false_path -hold -from $trips -to [get_clocks clk]
 set held_registers [get_cells {*held_hit* *held_early* *held_rise* *held_fall*}]
 set_multicycle_path -setup 4 -from $held_registers -to $code_outputs
 set_multicycle_path -hold  3 -from $held_registers -to $code_outputs
+
+# bias_lost is held with the codes and may still rise on the falling edges
+# 133 and 135 half-periods after the steering edge, 1.5 cycles before the
+# read.
+set lost_register [get_cells bias_lost*]
+set_multicycle_path -setup 2 -from $lost_register -to $code_outputs
+set_multicycle_path -hold  1 -from $lost_register -to $code_outputs

@@ -59,7 +59,7 @@ module logic_unit #(
 
   logic       samp, az, sel, ramp_reset, steer, half;
   logic [6:0] trim, cal_code, code0, code1, code2, code3;
-  logic       busy, cal_done, cal_fault;
+  logic       busy, cal_done, cal_fault, bias_lost;
   wire  [4:0] trip;
   real        ramp;
 
@@ -76,7 +76,8 @@ module logic_unit #(
     .trim_in(trim_in), .delay_load(delay_load), .delay_in(delay_in),
     .vin0(vin[0]), .vin1(vin[1]), .vin2(vin[2]), .vin3(vin[3]), .vcal(VCAL), .vbot(VBOT),
     .samp(samp), .az(az), .sel(sel), .ramp_reset(ramp_reset), .steer(steer), .half(half),
-    .trim(trim), .busy(busy), .cal_done(cal_done), .cal_fault(cal_fault), .cal_code(cal_code),
+    .trim(trim), .busy(busy), .cal_done(cal_done), .cal_fault(cal_fault), .bias_lost(bias_lost),
+    .cal_code(cal_code),
     .code0(code0), .code1(code1), .code2(code2), .code3(code3), .trip(trip), .ramp(ramp)
   );
 
@@ -95,11 +96,11 @@ module logic_unit #(
   endtask
 
   function automatic int count_unknown();
-    logic [50:0] outputs;
+    logic [51:0] outputs;
     int          count = 0;
-    outputs = {code0, code1, code2, code3, cal_code, trim, cal_done, cal_fault, busy,
+    outputs = {code0, code1, code2, code3, cal_code, trim, cal_done, cal_fault, bias_lost, busy,
                samp, az, sel, ramp_reset, steer, half};
-    for (int i = 0; i < 51; i++) if ($isunknown(outputs[i])) count++;
+    for (int i = 0; i < 52; i++) if ($isunknown(outputs[i])) count++;
     return count;
   endfunction
 
@@ -594,7 +595,7 @@ module logic_unit #(
         delay_load = 1'b0;
       end
       begin
-        @(posedge dut.ctrl.delay_event);
+        @(posedge dut.ctrl.delay_capture.seen);
         check(1, busy === 1'b1 && dut.ctrl.count_delay === 2'd1,
               $sformatf("delay_load in recovery: busy %b count_delay %0d as the load arrives, expected 1 and 1",
                         busy, dut.ctrl.count_delay));
@@ -941,13 +942,14 @@ module sweep_unit #(
 
   logic       samp, az, sel, ramp_reset, steer, half;
   logic [6:0] trim, cal_code, code0, code1, code2, code3;
-  logic       busy, cal_done, cal_fault;
+  logic       busy, cal_done, cal_fault, bias_lost;
 
   rowramp_ctrl ctrl (
     .clk(clk), .rst_n(rst_n), .bias_good(bias_good), .start(start), .trim_load(trim_load),
     .trim_in(trim_in), .delay_load(delay_load), .delay_in(delay_in), .trip(trip),
     .samp(samp), .az(az), .sel(sel), .ramp_reset(ramp_reset), .steer(steer), .half(half),
-    .trim(trim), .busy(busy), .cal_done(cal_done), .cal_fault(cal_fault), .cal_code(cal_code),
+    .trim(trim), .busy(busy), .cal_done(cal_done), .cal_fault(cal_fault), .bias_lost(bias_lost),
+    .cal_code(cal_code),
     .code0(code0), .code1(code1), .code2(code2), .code3(code3)
   );
 

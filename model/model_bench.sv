@@ -41,7 +41,7 @@ module model_bench #(
 
   logic       samp, az, sel, ramp_reset, steer, half;
   logic [6:0] trim, cal_code, code0, code1, code2, code3;
-  logic       busy, cal_done, cal_fault;
+  logic       busy, cal_done, cal_fault, bias_lost;
   wire  [4:0] trip;
   real        ramp;
 
@@ -65,7 +65,8 @@ module model_bench #(
     .delay_load(delay_load), .delay_in(delay_in),
     .vin0(vin0), .vin1(vin1), .vin2(vin2), .vin3(vin3), .vcal(VCAL), .vbot(VBOT),
     .samp(samp), .az(az), .sel(sel), .ramp_reset(ramp_reset), .steer(steer), .half(half),
-    .trim(trim), .busy(busy), .cal_done(cal_done), .cal_fault(cal_fault), .cal_code(cal_code),
+    .trim(trim), .busy(busy), .cal_done(cal_done), .cal_fault(cal_fault), .bias_lost(bias_lost),
+    .cal_code(cal_code),
     .code0(code0), .code1(code1), .code2(code2), .code3(code3), .trip(trip), .ramp(ramp)
   );
 

@@ -6,27 +6,32 @@
 // ----------------------------------------------------------------------------
 // Reference and trim DAC
 // ----------------------------------------------------------------------------
-// slope = slope_unit (base_units + trim + half x half_units)
+// slope = slope_unit (base_units + trim + half x half_units), lower by
+// bias_loss while the reference reports its bias lost
 module trim_dac_model #(
   parameter real SLOPE_UNIT = 14.5,   // mV/us, ramp slope of one DAC unit
   parameter real BASE_UNITS = 96.0,   // units always on
-  parameter real HALF_UNITS = 0.5     // half-unit cell
+  parameter real HALF_UNITS = 0.5,    // half-unit cell
+  parameter real BIAS_LOSS  = 0.05    // fraction, with bias_good low
 ) (
   input  logic [6:0] trim,
   input  logic       half,
+  input  logic       bias_good,
   output real        slope            // V/ns
 );
 
-  always @* slope = SLOPE_UNIT * 1.0e-6 * (BASE_UNITS + real'(trim) + (half ? HALF_UNITS : 0.0));
+  always @* slope = SLOPE_UNIT * 1.0e-6 * (BASE_UNITS + real'(trim) + (half ? HALF_UNITS : 0.0))
+                    * (bias_good === 1'b1 ? 1.0 : 1.0 - BIAS_LOSS);
 
 endmodule
 
 // ----------------------------------------------------------------------------
 // Ramp integrator
 // ----------------------------------------------------------------------------
-// V_ramp(t) = reset_level + rate (t - t_steer - ramp_lag) once the lag has
-// passed. The rate is the DAC's slope at the steering edge. running rises
-// after start_time and rate are set, so that the channels read both.
+// V_ramp(t) = reset_level + rise_base + rate (t - base_time) once the lag
+// has passed. The rate follows the DAC's slope, and each change of slope
+// moves the base to that time and counts revision up. running rises after
+// the base and rate are set, so that the channels read both.
 module ramp_integrator_model #(
   parameter real RAMP_LAG    = 3.0,   // ns, steering edge to ramp start
   parameter real RESET_LEVEL = 0.45,  // V, held start level
@@ -36,21 +41,38 @@ module ramp_integrator_model #(
   input  logic ramp_reset,
   input  real  slope,
   output real  start_time,            // ns
+  output real  base_time,             // ns
+  output real  rise_base,             // V
   output real  rate,                  // V/ns
+  output int   revision,
   output logic running,
   output real  ramp
 );
 
   initial begin
-    running = 1'b0;
-    rate    = 0.0;
-    ramp    = RESET_LEVEL;
+    running  = 1'b0;
+    rate     = 0.0;
+    revision = 0;
+    ramp     = RESET_LEVEL;
   end
 
   always @(posedge steer) begin
     start_time = $realtime + RAMP_LAG;
+    base_time  = start_time;
+    rise_base  = 0.0;
     rate       = slope;
     running    = 1'b1;
+  end
+
+  always @(slope) begin
+    if (running) begin
+      if ($realtime > base_time) begin
+        rise_base = rise_base + rate * ($realtime - base_time);
+        base_time = $realtime;
+      end
+      rate     = slope;
+      revision = revision + 1;
+    end
   end
 
   always @(posedge ramp_reset) begin
@@ -62,7 +84,7 @@ module ramp_integrator_model #(
   // traced ramp, for plots only
   always @(posedge running) begin : trace
     while (running) begin
-      ramp = RESET_LEVEL + rate * (($realtime > start_time) ? $realtime - start_time : 0.0);
+      ramp = RESET_LEVEL + rise_base + rate * (($realtime > base_time) ? $realtime - base_time : 0.0);
       #(TRACE_STEP);
     end
   end
@@ -87,8 +109,10 @@ module channel_model #(
   input  logic sel,
   input  logic ramp_reset,
   input  logic running,
-  input  real  start_time,
+  input  real  base_time,
+  input  real  rise_base,
   input  real  rate,
+  input  int   revision,
   output logic trip
 );
 
@@ -111,12 +135,25 @@ module channel_model #(
     end
   end
 
+  // A change of slope before the crossing ends the wait, and the crossing
+  // is found again from the new base.
+  bit crossed;
+
   always @(posedge running) begin : decide
     if (rise > 0.0 && rate > 0.0) begin
-      #(start_time - $realtime + rise / rate + DECISION_DELAY);
+      crossed = 1'b0;
+      while (!crossed) begin
+        begin : to_crossing
+          #(base_time - $realtime + (rise - rise_base) / rate);
+          crossed = 1'b1;
+        end
+      end
+      #(DECISION_DELAY);
       trip = 1'b1;
     end
   end
+
+  always @(revision) if (!crossed) disable decide.to_crossing;
 
   always @(posedge ramp_reset) begin
     disable below_span;
@@ -163,6 +200,7 @@ module rowramp_model #(
   output logic       busy,
   output logic       cal_done,
   output logic       cal_fault,
+  output logic       bias_lost,
   output logic [6:0] cal_code,
   output logic [6:0] code0,
   output logic [6:0] code1,
@@ -174,7 +212,10 @@ module rowramp_model #(
 
   real  slope;
   real  start_time;
+  real  base_time;
+  real  rise_base;
   real  rate;
+  int   revision;
   logic running;
 
   rowramp_ctrl ctrl (
@@ -197,6 +238,7 @@ module rowramp_model #(
     .busy       (busy),
     .cal_done   (cal_done),
     .cal_fault  (cal_fault),
+    .bias_lost  (bias_lost),
     .cal_code   (cal_code),
     .code0      (code0),
     .code1      (code1),
@@ -209,9 +251,10 @@ module rowramp_model #(
     .BASE_UNITS (BASE_UNITS),
     .HALF_UNITS (HALF_UNITS)
   ) dac (
-    .trim  (trim),
-    .half  (half),
-    .slope (slope)
+    .trim      (trim),
+    .half      (half),
+    .bias_good (bias_good),
+    .slope     (slope)
   );
 
   ramp_integrator_model #(
@@ -222,7 +265,10 @@ module rowramp_model #(
     .ramp_reset (ramp_reset),
     .slope      (slope),
     .start_time (start_time),
+    .base_time  (base_time),
+    .rise_base  (rise_base),
     .rate       (rate),
+    .revision   (revision),
     .running    (running),
     .ramp       (ramp)
   );
@@ -250,8 +296,10 @@ module rowramp_model #(
       .sel        (sel),
       .ramp_reset (ramp_reset),
       .running    (running),
-      .start_time (start_time),
+      .base_time  (base_time),
+      .rise_base  (rise_base),
       .rate       (rate),
+      .revision   (revision),
       .trip       (trip[ch])
     );
   end

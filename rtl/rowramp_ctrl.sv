@@ -22,6 +22,7 @@ module rowramp_ctrl (
   output logic       busy,
   output logic       cal_done,
   output logic       cal_fault,
+  output logic       bias_lost,
   output logic [6:0] cal_code,
   output logic [6:0] code0,
   output logic [6:0] code1,
@@ -80,45 +81,25 @@ module rowramp_ctrl (
     else        reset_fall <= reset_sync;
   end
 
-  logic trim_load_meta, trim_load_sync, trim_load_prev;
-  logic delay_load_meta, delay_load_sync, delay_load_prev;
   logic bias_meta, bias_sync, bias_ok;
   logic start_prev;
 
-  // bias_ok is one flop behind the synchroniser, as the load edges are, so
-  // a trim strapped through reset and the search start their settle count
-  // on the same edge.
+  // bias_ok is one flop behind the synchroniser, as the load requests are,
+  // so a trim strapped through reset and the search start their settle
+  // count on the same edge.
   always_ff @(posedge clk or negedge reset_sync) begin
     if (!reset_sync) begin
-      trim_load_meta  <= 1'b0;
-      trim_load_sync  <= 1'b0;
-      trim_load_prev  <= 1'b0;
-      delay_load_meta <= 1'b0;
-      delay_load_sync <= 1'b0;
-      delay_load_prev <= 1'b0;
-      bias_meta       <= 1'b0;
-      bias_sync       <= 1'b0;
-      bias_ok         <= 1'b0;
-      start_prev      <= 1'b0;
+      bias_meta  <= 1'b0;
+      bias_sync  <= 1'b0;
+      bias_ok    <= 1'b0;
+      start_prev <= 1'b0;
     end else begin
-      trim_load_meta  <= trim_load;
-      trim_load_sync  <= trim_load_meta;
-      trim_load_prev  <= trim_load_sync;
-      delay_load_meta <= delay_load;
-      delay_load_sync <= delay_load_meta;
-      delay_load_prev <= delay_load_sync;
-      bias_meta       <= bias_good;
-      bias_sync       <= bias_meta;
-      bias_ok         <= bias_sync;
-      start_prev      <= start;
+      bias_meta  <= bias_good;
+      bias_sync  <= bias_meta;
+      bias_ok    <= bias_sync;
+      start_prev <= start;
     end
   end
-
-  logic trim_event, delay_event, start_event;
-
-  assign trim_event  = trim_load_sync && !trim_load_prev;
-  assign delay_event = delay_load_sync && !delay_load_prev;
-  assign start_event = start && !start_prev;
 
   // --------------------------------------------------------------------------
   // Registers
@@ -127,7 +108,6 @@ module rowramp_ctrl (
   logic [SETTLE_WIDTH-1:0] settle_count;
   logic                    settled;
   logic                    ready;
-  logic                    restart;
   logic [6:0]              cycle;
   logic [2:0]              bit_index;
   logic                    running;
@@ -137,13 +117,11 @@ module rowramp_ctrl (
   logic [1:0]              count_delay;
   logic [6:0]              kept_trim;
   logic                    load_seen;
-  logic                    trim_pending;
-  logic [6:0]              trim_value;
-  logic                    trim_now;
-  logic [6:0]              trim_next;
-  logic                    delay_pending;
-  logic                    delay_value;
   logic                    start_pending;
+  logic                    start_accept;
+  logic                    lost_seen;
+  logic                    lost_now;
+  logic                    lost_late;
   // armed clears the latches asynchronously and the rising count on the
   // clock, from one register.
   /* verilator lint_off SYNCASYNCNET */
@@ -155,9 +133,36 @@ module rowramp_ctrl (
   logic                    take_code_fall;
   logic                    take_pattern;
   logic                    take_pattern_fall;
+  logic                    ending;
 
   logic [6:0] final_code [5];
   logic [6:0] shown_code [5];
+
+  // Every load pin takes its word through the same capture.
+  logic       trim_request, trim_accept;
+  logic [6:0] trim_word;
+  logic       delay_request;
+  logic [1:0] delay_word;
+
+  load_capture #(.WIDTH(7)) trim_capture (
+    .clk     (clk),
+    .reset_n (reset_sync),
+    .load    (trim_load),
+    .data    (trim_in),
+    .accept  (trim_accept),
+    .request (trim_request),
+    .value   (trim_word)
+  );
+
+  load_capture #(.WIDTH(2)) delay_capture (
+    .clk     (clk),
+    .reset_n (reset_sync),
+    .load    (delay_load),
+    .data    (delay_in),
+    .accept  (idle),
+    .request (delay_request),
+    .value   (delay_word)
+  );
 
   function automatic logic [5:0] binary_to_gray(input logic [5:0] b);
     return b ^ (b >> 1);
@@ -208,12 +213,15 @@ module rowramp_ctrl (
       take_early   <= 1'b0;
       take_code    <= 1'b0;
       take_pattern <= 1'b0;
+      lost_late    <= 1'b0;
     end else begin
       if (running && cycle == 7'(RAMP_START - 1))      armed <= 1'b1;
       else if (running && cycle == 7'(RECOVER_START))  armed <= 1'b0;
       take_early <= running && cycle == 7'(RAMP_START - 1);
       take_code  <= running && cycle == 7'(RECOVER_START - 2);
       take_pattern <= running && cycle == 7'(RECOVER_START - 2) && state == CONVERT;
+      lost_late    <= running && (cycle == 7'(RECOVER_START) || cycle == 7'(READ_CYCLE))
+                      && state == CONVERT;
     end
   end
 
@@ -334,24 +342,40 @@ module rowramp_ctrl (
   // --------------------------------------------------------------------------
   // Count-start delay register
   // --------------------------------------------------------------------------
-  // delay_in 0 gives 1 half-period, and 1 to 3 give 2. A load is taken at
-  // its edge and applied only while the controller is idle. The delay is
-  // one register, delay_two, so that the SDC can name it.
+  // delay_in 0 gives 1 half-period, and 1 to 3 give 2. A load is applied
+  // only while the controller is idle, so the search runs at the delay
+  // from reset. The delay is one register, delay_two, so that the SDC can
+  // name it.
   assign idle        = state == IDLE && !running;
   assign count_delay = delay_two ? 2'd2 : 2'd1;
 
   always_ff @(posedge clk or negedge reset_sync) begin
-    if (!reset_sync) begin
-      delay_two     <= 1'b1;
-      delay_pending <= 1'b0;
-      delay_value   <= 1'b1;
-    end else if (idle && (delay_event || delay_pending)) begin
-      delay_two     <= delay_event ? delay_in != 2'd0 : delay_value;
-      delay_pending <= 1'b0;
-    end else if (delay_event) begin
-      delay_pending <= 1'b1;
-      delay_value   <= delay_in != 2'd0;
-    end
+    if (!reset_sync)                 delay_two <= 1'b1;
+    else if (idle && delay_request)  delay_two <= delay_word != 2'd0;
+  end
+
+  // --------------------------------------------------------------------------
+  // Bias status of a conversion
+  // --------------------------------------------------------------------------
+  // lost_seen collects the synchronised bias from the rising edge that
+  // starts a conversion. lost_now adds the edge at hand, so at the read edge
+  // it covers bias_good as sampled up to the end of the ramp. bias_lost is
+  // held with the pattern codes on their hold edge and may still rise on
+  // the next two falling edges, because the last samples of the ramp leave
+  // the synchroniser only then. It reads 1 from reset until the first
+  // pattern conversion.
+  assign lost_now = lost_seen || !bias_sync;
+
+  always_ff @(posedge clk or negedge reset_sync) begin
+    if (!reset_sync)   lost_seen <= 1'b1;
+    else if (!running) lost_seen <= !bias_sync;
+    else               lost_seen <= lost_now;
+  end
+
+  always_ff @(negedge clk or negedge reset_fall) begin
+    if (!reset_fall)            bias_lost <= 1'b1;
+    else if (take_pattern_fall) bias_lost <= lost_seen;
+    else if (lost_late)         bias_lost <= bias_lost || !bias_sync;
   end
 
   // --------------------------------------------------------------------------
@@ -361,16 +385,20 @@ module rowramp_ctrl (
   // the first conversion's code on the DAC. The half-unit cell is off only
   // during search trials and on for every other conversion, loaded trim
   // included, so one code gives one ramp.
-  assign settled   = settle_count == SETTLE_WIDTH'(SETTLE_CYCLES);
-  assign ready     = settled && bias_ok;
-  assign trim_now  = trim_event || trim_pending;
-  assign trim_next = trim_event ? trim_in : trim_value;
+  assign settled = settle_count == SETTLE_WIDTH'(SETTLE_CYCLES);
+  assign ready   = settled && bias_ok;
+  assign ending  = running && cycle == 7'(LAST_CYCLE);
+
+  // start is synchronous to clk. A rise is a request in every state, and a
+  // level is one whenever the controller could begin a conversion, so a
+  // held start converts back to back with busy high throughout.
+  assign start_accept = start && (!start_prev || idle || ending && state == IDLE);
+  assign trim_accept  = trim_request && (state == WAIT || state == IDLE && idle && ready);
 
   always_ff @(posedge clk or negedge reset_sync) begin
     if (!reset_sync) begin
       state         <= WAIT;
       settle_count  <= '0;
-      restart       <= 1'b0;
       cycle         <= '0;
       running       <= 1'b0;
       bit_index     <= 3'd6;
@@ -380,37 +408,33 @@ module rowramp_ctrl (
       cal_done      <= 1'b0;
       cal_fault     <= 1'b0;
       load_seen     <= 1'b0;
-      trim_pending  <= 1'b0;
-      trim_value    <= '0;
       start_pending <= 1'b0;
     end else begin
       if (running) begin
-        cycle <= (cycle == 7'(LAST_CYCLE)) ? '0 : cycle + 7'd1;
-        if (cycle == 7'(LAST_CYCLE)) begin
-          running <= 1'b0;
-          if (state == IDLE) busy <= 1'b0;
-        end
+        cycle <= ending ? '0 : cycle + 7'd1;
+        if (ending) running <= 1'b0;
       end
 
       // settle count, cleared while the bias is low
       if (!bias_ok)      settle_count <= '0;
       else if (!settled) settle_count <= settle_count + 1'b1;
 
-      // loads and starts that cannot be served now are held
-      if (trim_event) begin
-        trim_pending <= 1'b1;
-        trim_value   <= trim_in;
-      end
-      if (start_event) start_pending <= 1'b1;
+      // a start that cannot be served now is held
+      if (start_accept) start_pending <= 1'b1;
+
+      // busy from the edge that accepts a request until its codes or its
+      // verify are in
+      if (start_accept || trim_request)
+        busy <= 1'b1;
+      else if (state == IDLE && !start_pending && (!running || ending))
+        busy <= 1'b0;
 
       case (state)
         WAIT: begin
-          restart <= 1'b0;
-          if (trim_now) begin
-            trim         <= trim_next;
+          if (trim_accept) begin
+            trim         <= trim_word;
             half         <= 1'b1;
             load_seen    <= 1'b1;
-            trim_pending <= 1'b0;
             settle_count <= '0;
           end else if (ready && !running) begin
             bit_index <= 3'd6;
@@ -420,8 +444,7 @@ module rowramp_ctrl (
         end
 
         TRIAL, VERIFY: begin
-          if (!bias_ok) restart <= 1'b1;
-          if ((codes_ready || !running) && (restart || !bias_ok)) begin
+          if (codes_ready ? lost_now : !running && !bias_ok) begin
             // the bias fell: the start-up begins again from the wait
             state        <= WAIT;
             settle_count <= '0;
@@ -455,24 +478,24 @@ module rowramp_ctrl (
           end
         end
 
-        default: begin
+        IDLE: begin
           // a conversion waits for the bias, and a load goes ahead of a start
           if (idle && ready) begin
-            if (trim_now) begin
-              trim         <= trim_next;
+            if (trim_accept) begin
+              trim         <= trim_word;
               half         <= 1'b1;
               load_seen    <= 1'b1;
-              trim_pending <= 1'b0;
-              busy         <= 1'b1;
               cal_done     <= 1'b0;
               state        <= VERIFY;
-            end else if (start || start_pending) begin
-              busy          <= 1'b1;
+            end else if (start_accept || start_pending) begin
               start_pending <= 1'b0;
               state         <= CONVERT;
             end
           end
         end
+
+        // an upset state register returns to idle
+        default: state <= IDLE;
       endcase
     end
   end

@@ -1,15 +1,22 @@
 // ============================================================================
-// rowramp_ctrl_cosim.sv: rowramp_ctrl seen by d_cosim through two vectors
+// rowramp_ctrl_cosim.sv: rowramp_ctrl seen by d_cosim through three vectors
 // ============================================================================
-// vlnggen reorders ports, so d_cosim sees the controller through one vector
-// each way. Its bit shifts are int-wide, so the output vector is kept within
-// 32 bits and the four channel codes leave one at a time through code_sel.
-// Bit order, most significant first, is the node order of the d_cosim
-// instance in spice/rowramp_ctrl_cosim.spice.
+// vlnggen's glue selects a bit with a shift of a 32-bit int, so no vector
+// may pass 32 bits. The core controls and the readout leave through two
+// output vectors, which leaves the readout room for the 8-bit codes and the
+// sparse readout of the threshold mode. The four channel codes leave one
+// at a time through code_sel.
+//
+// d_cosim lists the output vectors in the order of vlnggen's outputs.h,
+// which follows the Verilated header and puts core ahead of readout (seen
+// with Verilator 5.046). Within a vector the most significant bit comes
+// first. The node order of the instance in spice/rowramp_ctrl_cosim.spice
+// follows both.
 
 module rowramp_ctrl_cosim (
   input  logic [21:0] din,
-  output logic [29:0] dout
+  output logic [12:0] core,
+  output logic [17:0] readout
 );
 
   logic [1:0] code_sel;
@@ -27,23 +34,24 @@ module rowramp_ctrl_cosim (
     .delay_load (din[7]),
     .delay_in   (din[6:5]),
     .trip       (din[4:0]),
-    .samp       (dout[29]),
-    .az         (dout[28]),
-    .sel        (dout[27]),
-    .ramp_reset (dout[26]),
-    .steer      (dout[25]),
-    .half       (dout[24]),
-    .trim       (dout[23:17]),
-    .busy       (dout[16]),
-    .cal_done   (dout[15]),
-    .cal_fault  (dout[14]),
-    .cal_code   (dout[13:7]),
+    .samp       (core[12]),
+    .az         (core[11]),
+    .sel        (core[10]),
+    .ramp_reset (core[9]),
+    .steer      (core[8]),
+    .half       (core[7]),
+    .trim       (core[6:0]),
+    .busy       (readout[17]),
+    .cal_done   (readout[16]),
+    .cal_fault  (readout[15]),
+    .bias_lost  (readout[14]),
+    .cal_code   (readout[13:7]),
     .code0      (code[0]),
     .code1      (code[1]),
     .code2      (code[2]),
     .code3      (code[3])
   );
 
-  assign dout[6:0] = code[code_sel];
+  assign readout[6:0] = code[code_sel];
 
 endmodule
