@@ -906,6 +906,440 @@ module logic_unit #(
     end
   endtask
 
+  // --------------------------------------------------------------------------
+  // Bias status of a conversion
+  // --------------------------------------------------------------------------
+  // The model's DAC runs bias_loss low while bias_good is low, so a
+  // disturbed ramp moves the codes. Patterns counts the steering edges of
+  // pattern conversions (state 4 is CONVERT).
+  real bias_loss;
+  real last_steer;
+  real pattern_steer;
+  int  patterns = 0;
+
+  initial bias_loss = dut.dac.BIAS_LOSS;
+
+  always @(posedge steer) begin
+    last_steer = $realtime;
+    if (rst_n === 1'b1 && dut.ctrl.state === 3'd4) begin
+      patterns++;
+      pattern_steer = $realtime;
+    end
+  end
+
+  // trip in half-periods after the steering edge, the DAC low between
+  // low_from and low_to (absolute times)
+  function automatic real trip_lowered(input real above_vbot, input int trim_code, input real steer_time,
+                                       input real low_from, input real low_to);
+    real slope, rise, at, level, segment_end, rate;
+    slope = SLOPE_UNIT * (BASE_UNITS + trim_code + HALF_UNITS) * 1.0e-6;
+    rise  = GAIN_G * above_vbot + OFFSET * 1.0e-3;
+    if (rise <= 0.0) return -1.0;
+    at    = steer_time + RAMP_LAG;
+    level = 0.0;
+    for (int segment = 0; segment < 3; segment++) begin
+      segment_end = segment == 0 ? low_from : segment == 1 ? low_to : 1.0e12;
+      rate        = segment == 1 ? slope * (1.0 - bias_loss) : slope;
+      if (segment_end > at) begin
+        if (level + rate * (segment_end - at) >= rise)
+          return (at + (rise - level) / rate + DECISION_DELAY - steer_time) / HALF_PERIOD;
+        level = level + rate * (segment_end - at);
+        at    = segment_end;
+      end
+    end
+    return -1.0;
+  endfunction
+
+  task automatic check_lowered(input int case_number, input int trim_code, input real low_from,
+                               input real low_to, input bit must_move, input string what);
+    logic [6:0] seen [4];
+    int         expected, undisturbed, moved;
+    seen  = '{code0, code1, code2, code3};
+    moved = 0;
+    for (int channel = 0; channel < 4; channel++) begin
+      expected    = code_at(trip_lowered(vin[channel] - VBOT, trim_code, pattern_steer, low_from, low_to),
+                            expect_delay);
+      undisturbed = expected_code(vin[channel] - VBOT, trim_code, 1'b1, expect_delay);
+      if (expected != undisturbed) moved++;
+      check(case_number, seen[channel] === 7'(expected),
+            $sformatf("%s, channel %0d: code %0d, expected %0d (%0d undisturbed)", what, channel, seen[channel],
+                      expected, undisturbed));
+    end
+    check(case_number, !must_move || moved > 0, $sformatf("%s: no code moved with the DAC low", what));
+  endtask
+
+  task automatic pattern_inputs(input int trim_code);
+    set_inputs(input_for(expect_delay + 20.5, trim_code, 1'b1), input_for(expect_delay + 60.5, trim_code, 1'b1),
+               input_for(expect_delay + 100.5, trim_code, 1'b1), input_for(expect_delay + 120.5, trim_code, 1'b1));
+  endtask
+
+  // bias_good low for 100 ns from 20 ns after the start pin rises, and from
+  // the falling edge 100 ns after the steering edge; then one-cycle lows
+  // sampled by a single rising edge near the end of the window
+  task automatic run_bias_lost(input int loaded);
+    bit         ready, reached;
+    real        low_from;
+    int         first;
+    logic [27:0] kept;
+
+    reset_and_release(TRIALS);
+    plan_search(2);
+    wait_conversions(2, SEARCH_LIMIT, reached);
+    @(posedge steer);
+    repeat (20) @(negedge clk);
+    bias_good   = 1'b0;
+    trials_left = TRIALS;
+    repeat (10) @(negedge clk);
+    bias_good = 1'b1;
+    wait_ready(SEARCH_LIMIT * 2, ready);
+    check(9, ready && trim === 7'(plan_final),
+          $sformatf("search repeated after a disturbed trial: ready %b trim %0d, expected %0d", ready, trim, plan_final));
+    check(9, bias_lost === 1'b1 && {code0, code1, code2, code3} === '0,
+          $sformatf("before the first pattern conversion: bias_lost %b codes %0d %0d %0d %0d, expected 1 and 0",
+                    bias_lost, code0, code1, code2, code3));
+
+    pattern_inputs(plan_final);
+    convert(9, "undisturbed conversion");
+    check_codes(9, plan_final, "undisturbed conversion");
+    check(9, bias_lost === 1'b0, $sformatf("undisturbed conversion: bias_lost %b, expected 0", bias_lost));
+
+    fork
+      convert(9, "bias_good low from start + 20 ns");
+      begin
+        @(posedge start);
+        low_from  = $realtime + 20.0;
+        #(20.0) bias_good = 1'b0;
+        #(100.0) bias_good = 1'b1;
+      end
+    join
+    check(9, bias_lost === 1'b1, $sformatf("bias_good low from start + 20 ns: bias_lost %b, expected 1", bias_lost));
+    check_lowered(9, plan_final, low_from, low_from + 100.0, 1'b0, "bias_good low from start + 20 ns");
+
+    convert(9, "conversion after a disturbed one");
+    check(9, bias_lost === 1'b0, $sformatf("conversion after a disturbed one: bias_lost %b, expected 0", bias_lost));
+
+    // on the falling edge 100 ns after the steering edge, clear of the
+    // rising edge there
+    fork
+      convert(9, "bias_good low from steer + 100 ns");
+      begin
+        @(posedge steer);
+        low_from = $realtime + 102.5;
+        #(102.5) bias_good = 1'b0;
+        #(100.0) bias_good = 1'b1;
+      end
+    join
+    check(9, bias_lost === 1'b1, $sformatf("bias_good low from steer + 100 ns: bias_lost %b, expected 1", bias_lost));
+    check_lowered(9, plan_final, low_from, low_from + 100.0, 1'b1, "bias_good low from steer + 100 ns");
+
+    // sampled low by the rising edge alone, 122 to 140 half-periods after
+    // the steering edge: the pattern window ends at 132
+    for (int halves = 122; halves <= 140; halves += 2) begin
+      fork
+        convert(9, $sformatf("bias_good low at %0d half-periods", halves));
+        begin
+          @(posedge steer);
+          #((halves - 1) * HALF_PERIOD) bias_good = 1'b0;
+          #(2 * HALF_PERIOD) bias_good = 1'b1;
+        end
+      join
+      check(9, bias_lost === (halves <= 132),
+            $sformatf("bias_good sampled low only at the rising edge %0d half-periods after steer: bias_lost %b, expected %0d",
+                      halves, bias_lost, halves <= 132));
+      // clear of the next conversion's window
+      repeat (40) @(negedge clk);
+    end
+
+    // Sampled low one to three cycles ahead of the edge that accepts a
+    // start. One or two cycles ahead the sample is still in the
+    // synchroniser, so the conversion begins and is flagged; three cycles
+    // ahead bias_ok holds the start until the bias has settled again.
+    for (int lead = 1; lead <= 3; lead++) begin
+      @(negedge clk) bias_good = 1'b0;
+      @(negedge clk) bias_good = 1'b1;
+      repeat (lead - 1) @(negedge clk);
+      start = 1'b1;
+      @(negedge clk) start = 1'b0;
+      wait_ready(CONVERT_LIMIT, ready);
+      check(9, ready && bias_lost === (lead < 3),
+            $sformatf("bias_good sampled low %0d cycles before the start is accepted: ready %b bias_lost %b, expected 1 and %0d",
+                      lead, ready, bias_lost, lead < 3));
+      repeat (40) @(negedge clk);
+    end
+
+    // a disturbed verify of a loaded trim runs again and leaves the flag
+    convert(9, "conversion before a load");
+    check(9, bias_lost === 1'b0, $sformatf("conversion before a load: bias_lost %b, expected 0", bias_lost));
+    kept   = {code0, code1, code2, code3};
+    first  = conversions;
+    fork
+      pulse_trim_load(loaded);
+      begin
+        @(posedge steer);
+        repeat (30) @(negedge clk);
+        bias_good = 1'b0;
+        repeat (4) @(negedge clk);
+        bias_good = 1'b1;
+      end
+    join
+    wait_ready(SEARCH_LIMIT, ready);
+    check(9, ready && conversions == first + 2 && trim === 7'(loaded) && bias_lost === 1'b0
+             && {code0, code1, code2, code3} === kept,
+          $sformatf("disturbed verify: ready %b, %0d conversions, trim %0d, bias_lost %b, expected 2, %0d, 0 and the codes kept",
+                    ready, conversions - first, trim, bias_lost, loaded));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // busy on every edge
+  // --------------------------------------------------------------------------
+  // From the edge that accepts a start, busy must be high at every rising
+  // edge until it falls on the rising edge 138 half-periods after the
+  // steering edge of the one pattern conversion that serves it.
+  task automatic watch_busy(input int case_number, input int first_patterns, input string what);
+    bit  fell = 1'b0;
+    int  edges = 0;
+    real fall_at;
+    while (!fell && edges < SEARCH_LIMIT * 4) begin
+      @(posedge clk);
+      #(SAMPLE_LAG);
+      edges++;
+      if (busy !== 1'b1) fell = 1'b1;
+    end
+    fall_at = $realtime - SAMPLE_LAG;
+    check(case_number, fell && patterns == first_patterns + 1
+                       && fall_at > pattern_steer + 138 * HALF_PERIOD - 0.01
+                       && fall_at < pattern_steer + 138 * HALF_PERIOD + 0.01,
+          $sformatf("%s: busy fell %.1f ns after the steering edge of the last pattern conversion, %0d pattern conversions, expected 345.0 ns and 1",
+                    what, fall_at - pattern_steer, patterns - first_patterns));
+  endtask
+
+  // start raised on a falling edge; the next rising edge accepts it
+  task automatic start_watched(input int case_number, input string what);
+    int first;
+    first = patterns;
+    @(negedge clk) start = 1'b1;
+    @(posedge clk);
+    #(SAMPLE_LAG);
+    check(case_number, busy === 1'b1, $sformatf("%s: busy %b after the edge that samples start, expected 1", what, busy));
+    @(negedge clk) start = 1'b0;
+    watch_busy(case_number, first, what);
+  endtask
+
+  task automatic trim_load_watched(input int case_number, input int value, input string what);
+    bit fell = 1'b0;
+    @(negedge clk);
+    trim_in   = 7'(value);
+    trim_load = 1'b1;
+    repeat (2) @(posedge clk);
+    #(SAMPLE_LAG);
+    check(case_number, busy === 1'b0, $sformatf("%s: busy %b at the second edge that samples trim_load, expected 0", what, busy));
+    @(posedge clk);
+    #(SAMPLE_LAG);
+    check(case_number, busy === 1'b1, $sformatf("%s: busy %b at the third edge that samples trim_load, expected 1", what, busy));
+    @(negedge clk) trim_load = 1'b0;
+  endtask
+
+  // a start in the wait, in trial n, in the verify, in a conversion, in a
+  // load's verify, and while bias_good is low for 1 us in idle
+  task automatic run_busy(input int loaded);
+    bit    reached, ready;
+    string name;
+    reset_and_release(TRIALS);
+    plan_search(2);
+    pattern_inputs(plan_final);
+    repeat (10) @(negedge clk);
+    start_watched(10, "start in the start-up wait");
+    check_codes(10, plan_final, "start in the start-up wait");
+    for (int trial = 1; trial <= TRIALS + 1; trial++) begin
+      reset_and_release(TRIALS);
+      wait_conversions(trial - 1, SEARCH_LIMIT, reached);
+      @(posedge steer);
+      repeat (30) @(negedge clk);
+      if (trial > TRIALS) name = "start in the verify";
+      else                name = $sformatf("start in trial %0d", trial);
+      start_watched(10, name);
+      check_codes(10, plan_final, $sformatf("start in conversion %0d of the search", trial));
+      check(10, cal_done === 1'b1 && trim === 7'(plan_final),
+            $sformatf("start in conversion %0d of the search: cal_done %b trim %0d", trial, cal_done, trim));
+    end
+
+    // a second start during the ramp of the first
+    fork
+      convert(10, "conversion before a second start");
+      begin
+        @(posedge steer);
+        repeat (10) @(negedge clk);
+        start_watched(10, "start in a conversion");
+      end
+    join
+    check_codes(10, plan_final, "start in a conversion");
+
+    // a start during the verify of a trim load
+    trim_load_watched(10, loaded, "trim_load in idle");
+    @(posedge steer);
+    repeat (10) @(negedge clk);
+    start_watched(10, "start in a load's verify");
+    check_codes(10, loaded, "start in a load's verify");
+    check(10, trim === 7'(loaded) && cal_done === 1'b1,
+          $sformatf("start in a load's verify: trim %0d cal_done %b, expected %0d and 1", trim, cal_done, loaded));
+
+    // bias_good low for 1 us in idle, start 110 ns into it
+    @(negedge clk) bias_good = 1'b0;
+    repeat (21) @(negedge clk);
+    fork
+      start_watched(10, "start with bias_good low in idle");
+      begin
+        repeat (179) @(negedge clk);
+        bias_good = 1'b1;
+      end
+    join
+    check(10, pattern_steer > $realtime - 400.0 && bias_lost === 1'b0,
+          $sformatf("start with bias_good low in idle: bias_lost %b", bias_lost));
+    check_codes(10, loaded, "start with bias_good low in idle");
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Load rule
+  // --------------------------------------------------------------------------
+  // The word present at the first rising edge that samples the load high is
+  // taken. A pulse that no rising edge samples is refused and leaves busy
+  // low.
+  task automatic drive_load(input bit delay_pin, input int first_word, input int later_word, input real high_ns,
+                            input real lead_ns);
+    // lead_ns after a falling edge the load rises with first_word, and
+    // high_ns later it falls as the word changes to later_word
+    @(negedge clk);
+    #(lead_ns);
+    if (delay_pin) begin
+      delay_in   = 2'(first_word);
+      delay_load = 1'b1;
+      #(high_ns);
+      delay_load = 1'b0;
+      delay_in   = 2'(later_word);
+    end else begin
+      trim_in   = 7'(first_word);
+      trim_load = 1'b1;
+      #(high_ns);
+      trim_load = 1'b0;
+      trim_in   = 7'(later_word);
+    end
+  endtask
+
+  task automatic check_quiet(input int cycles, input string what);
+    int low = 0;
+    int first = conversions;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      @(posedge clk);
+      #(SAMPLE_LAG);
+      if (busy === 1'b0) low++;
+    end
+    check(11, low == cycles && conversions == first,
+          $sformatf("%s: busy high at %0d of %0d edges, %0d conversions, expected none", what, cycles - low, cycles,
+                    conversions - first));
+  endtask
+
+  task automatic run_load_rule();
+    bit    ready;
+    int    lengths [3] = '{1, 2, 3};
+    int    trims [2]   = '{40, 90};
+    string name;
+    reset_and_release(TRIALS);
+    plan_search(2);
+    wait_ready(SEARCH_LIMIT, ready);
+    check(11, ready, "search before the load pulses: cal_done not set");
+
+    foreach (lengths[index]) begin
+      name = $sformatf("trim_load of %0d cycles", lengths[index]);
+      drive_load(1'b0, trims[index % 2], trims[(index + 1) % 2], lengths[index] * 2 * HALF_PERIOD, 0.0);
+      repeat (3) @(posedge clk);
+      wait_ready(CONVERT_LIMIT, ready);
+      check(11, ready && trim === 7'(trims[index % 2]) && cal_fault === 1'b0
+                && cal_code === 7'(expected_code(VCAL - VBOT, trims[index % 2], 1'b1, expect_delay)),
+            $sformatf("%s, trim_in changing as it falls: trim %0d cal_code %0d, expected %0d and %0d", name, trim,
+                      cal_code, trims[index % 2], expected_code(VCAL - VBOT, trims[index % 2], 1'b1, expect_delay)));
+
+      name = $sformatf("delay_load of %0d cycles", lengths[index]);
+      drive_load(1'b1, index % 2 == 0 ? 0 : 3, index % 2 == 0 ? 3 : 0, lengths[index] * 2 * HALF_PERIOD, 0.0);
+      repeat (4) @(negedge clk);
+      expect_delay = index % 2 == 0 ? 1 : 2;
+      check(11, dut.ctrl.count_delay === 2'(expect_delay),
+            $sformatf("%s, delay_in changing as it falls: count_delay %0d, expected %0d", name, dut.ctrl.count_delay,
+                      expect_delay));
+      convert_at(trim, 10.5, 50.5, 90.5, 125.5, name);
+    end
+
+    // 1.5 ns between rising edges: refused
+    drive_load(1'b0, 100, 20, 1.5, 0.5);
+    check_quiet(20, "trim_load of 1.5 ns between rising edges");
+    check(11, trim === 7'(trims[0]), $sformatf("trim_load of 1.5 ns between rising edges: trim %0d, expected %0d", trim, trims[0]));
+    drive_load(1'b1, 1, 0, 1.5, 0.5);
+    check_quiet(20, "delay_load of 1.5 ns between rising edges");
+    check(11, dut.ctrl.count_delay === 2'(expect_delay),
+          $sformatf("delay_load of 1.5 ns between rising edges: count_delay %0d, expected %0d", dut.ctrl.count_delay,
+                    expect_delay));
+    @(negedge clk);
+    #(0.5) start = 1'b1;
+    #(1.5) start = 1'b0;
+    check_quiet(20, "start of 1.5 ns between rising edges");
+
+    // 2 ns across a rising edge: taken with the word of that edge
+    drive_load(1'b0, 70, 20, 2.0, 1.5);
+    repeat (3) @(posedge clk);
+    wait_ready(CONVERT_LIMIT, ready);
+    check(11, ready && trim === 7'd70, $sformatf("trim_load of 2 ns across a rising edge: trim %0d, expected 70", trim));
+    drive_load(1'b1, 0, 1, 2.0, 1.5);
+    repeat (4) @(negedge clk);
+    expect_delay = 1;
+    check(11, dut.ctrl.count_delay === 2'd1,
+          $sformatf("delay_load of 2 ns across a rising edge: count_delay %0d, expected 1", dut.ctrl.count_delay));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Upset state register
+  // --------------------------------------------------------------------------
+  // The state register is forced to an unused encoding for one rising edge,
+  // in idle and in the ramp of a conversion, and must return to idle.
+  task automatic upset_state(input int encoding);
+    @(negedge clk);
+    force dut.ctrl.state[2] = 1'b1;
+    if (encoding == 5 || encoding == 7) force dut.ctrl.state[0] = 1'b1;
+    else                                force dut.ctrl.state[0] = 1'b0;
+    if (encoding >= 6) force dut.ctrl.state[1] = 1'b1;
+    else               force dut.ctrl.state[1] = 1'b0;
+    @(negedge clk);
+    release dut.ctrl.state[0];
+    release dut.ctrl.state[1];
+    release dut.ctrl.state[2];
+  endtask
+
+  task automatic run_upset();
+    bit ready;
+    reset_and_release(TRIALS);
+    plan_search(2);
+    wait_ready(SEARCH_LIMIT, ready);
+    for (int encoding = 5; encoding <= 7; encoding++) begin
+      upset_state(encoding);
+      repeat (2) @(negedge clk);
+      check(12, dut.ctrl.state === 3'd0 && busy === 1'b0,
+            $sformatf("state %0d in idle: state %0d busy %b two cycles later, expected idle and 0", encoding,
+                      dut.ctrl.state, busy));
+      fork
+        begin
+          pulse_start();
+          wait_ready(CONVERT_LIMIT, ready);
+          check(12, ready, $sformatf("state %0d in the ramp: busy still high %0d cycles after start", encoding,
+                                     CONVERT_LIMIT));
+        end
+        begin
+          @(posedge steer);
+          repeat (20) @(negedge clk);
+          upset_state(encoding);
+        end
+      join
+      convert_at(plan_final, 10.5, 40.5, 80.5, 120.5, $sformatf("conversion after state %0d in the ramp", encoding));
+    end
+  endtask
+
 endmodule
 
 // ----------------------------------------------------------------------------
@@ -1069,7 +1503,7 @@ module logic_bench;
 
   localparam real HALF_PERIOD = 2.5;       // ns
   localparam real TIME_LIMIT  = 200000.0;  // ns
-  localparam int  CASES       = 8;
+  localparam int  CASES       = 12;
 
   int checks [1:CASES];
   int failed [1:CASES];
@@ -1104,6 +1538,10 @@ module logic_bench;
   logic_unit #(.LABEL("release, searched"))             release_1  (.clk(clk));
   logic_unit #(.LABEL("release, strapped"))             release_2  (.clk(clk));
   logic_unit #(.LABEL("release, loaded"))               release_3  (.clk(clk));
+  logic_unit #(.LABEL("bias_lost"))                     lost       (.clk(clk));
+  logic_unit #(.LABEL("busy"))                          busy_edges (.clk(clk));
+  logic_unit #(.LABEL("load rule"))                     load_rule  (.clk(clk));
+  logic_unit #(.LABEL("upset"))                         upset      (.clk(clk));
   sweep_unit #(.LABEL("arming edge"),   .EDGE(0))       arming     (.clk(clk));
   sweep_unit #(.LABEL("early sample"),  .EDGE(1))       sample     (.clk(clk));
   sweep_unit #(.LABEL("freeze edge"),   .EDGE(2))       freeze     (.clk(clk));
@@ -1117,7 +1555,8 @@ module logic_bench;
                                 "half-unit cell at the steering edge",
                                 "reset, loads and starts while busy",
                                 "trips swept across the latch edges", "start-up wait and bias_good",
-                                "reset released across the clock cycle"};
+                                "reset released across the clock cycle", "bias_lost",
+                                "busy on every edge", "load rule", "upset state register"};
     int failures = 0;
     for (int case_number = 1; case_number <= CASES; case_number++) begin
       $display("case %0d, %s: %0d checks, %0d failed", case_number, titles[case_number],
@@ -1151,6 +1590,10 @@ module logic_bench;
       release_1.run_release_sweep(0, 25, 49, 0);
       release_2.run_release_sweep(1, 0, 49, 90);
       release_3.run_release_sweep(2, 0, 49, 30);
+      lost.run_bias_lost(45);
+      busy_edges.run_busy(52);
+      load_rule.run_load_rule();
+      upset.run_upset();
       arming.run();
       sample.run();
       freeze.run();

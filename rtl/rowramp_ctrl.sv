@@ -366,16 +366,18 @@ module rowramp_ctrl (
   // pattern conversion.
   assign lost_now = lost_seen || !bias_sync;
 
+  // Between conversions lost_seen follows both synchroniser outputs, so the
+  // window joins the bias_ok sample that let the conversion begin.
   always_ff @(posedge clk or negedge reset_sync) begin
     if (!reset_sync)   lost_seen <= 1'b1;
-    else if (!running) lost_seen <= !bias_sync;
+    else if (!running) lost_seen <= !(bias_sync && bias_ok);
     else               lost_seen <= lost_now;
   end
 
   always_ff @(negedge clk or negedge reset_fall) begin
     if (!reset_fall)            bias_lost <= 1'b1;
     else if (take_pattern_fall) bias_lost <= lost_seen;
-    else if (lost_late)         bias_lost <= bias_lost || !bias_sync;
+    else if (lost_late)         bias_lost <= bias_lost || lost_now;
   end
 
   // --------------------------------------------------------------------------

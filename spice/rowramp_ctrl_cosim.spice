@@ -43,7 +43,7 @@ r_t1   t1_s trim1 200
 r_t0   t0_s trim0 200
 
 * status and codes, read by the benches only
-a_read [d_busy d_cal_done d_cal_fault d_cal6 d_cal5 d_cal4 d_cal3 d_cal2 d_cal1 d_cal0
+a_read [d_busy d_cal_done d_cal_fault d_bias_lost d_cal6 d_cal5 d_cal4 d_cal3 d_cal2 d_cal1 d_cal0
 + d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + [busy cal_done cal_fault bias_lost cal6 cal5 cal4 cal3 cal2 cal1 cal0
 + code6 code5 code4 code3 code2 code1 code0] to_analog
