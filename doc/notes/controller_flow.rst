@@ -65,3 +65,13 @@ view at 1.60 V, and they took hold at ff_n40C_1v95 alone. The flow now
 repairs at ss_n40C_1v60 and ff_n40C_1v95, and rowramp.flow times the
 routed design at those two views and at ff_100C_1v95. Note
 "Controller: half-period paths at the slowest view" gives the result.
+
+6 Present figures
+-----------------
+
+With the load capture, bias_lost and the busy rules in the controller, the
+flow bench routes with no violation, a worst setup slack of +0.3135 ns at
+ss_n40C_1v60 and a worst hold slack of +0.0918 ns over the two fast views
+(before those changes +0.0924 ns and +0.1519 ns). The new logic sits on
+full-period paths and on short half-period paths into the bias_lost
+register, none of them on the count.

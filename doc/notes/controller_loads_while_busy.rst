@@ -21,8 +21,9 @@ also holds the recovery cycles of the last conversion.
 3 Fix
 -----
 
-A rising edge of trim_load outside the start-up wait sets load_request,
-which the idle state serves like an edge and clears. The delay register
-loads only while busy is low. The logic bench (case 5, trim_load in the
-ramp, and case 1, delay_load in recovery) passes these checks on the fixed
-controller.
+A load that cannot be served at once is held as a request, which the idle
+state serves and clears. The delay register loads only while the
+controller is idle. The hold now lives in the load capture that every load
+pin shares (note "Controller: data taken after the load"). The logic bench
+(case 5, trim_load in the ramp, and case 1, delay_load in recovery) passes
+these checks.

@@ -27,11 +27,11 @@ timed over a whole period. They are cleared while the controller is idle,
 so their later release changes nothing.
 
 trim_load, delay_load and bias_good pass two flops each before any logic
-reads them, and the load edges are taken after the synchroniser. trim_in
-and delay_in are read when the synchronised load edge acts, so they must
-be stable while the load is high. In the SDC, the paths from these pins to
-the first flops get a bound of one period and no hold check, and recovery
-and removal are timed from reset_sync and reset_fall. The logic bench
+reads them, and the load edges are taken after the synchroniser. The data
+words travel with their loads (note "Controller: data taken after the
+load"). In the SDC, the paths from these pins to the first flops get a
+bound of one period and no hold check, and recovery and removal are timed
+from reset_sync and reset_fall. The logic bench
 releases reset at 0.1 ns steps across a whole clock cycle on the searched,
 strapped and loaded paths and finds the same trim, reference code and
 steering edge at every step. A release on the rising edge itself may be

@@ -17,6 +17,7 @@ The idle state tested trim_load as a level, ahead of start.
 3 Fix
 -----
 
-trim_load is read as a level only at the end of reset, in place of the
-search, and as a rising edge in the idle state. A strap that stays high
-then loads the code once, and start is served after the verify conversion.
+trim_load is read as a rise after its synchroniser. A strap that is high
+through reset gives one rise when the synchroniser leaves reset, so it
+loads the code once in place of the search, and start is served after the
+verify conversion.

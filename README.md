@@ -46,12 +46,19 @@ through 100 ohm with 10 pF at the pin.
 | vbot | analog input | bottom of the span, 0.45 V, source resistance at most 100 ohm with 10 pF at the pin |
 | clk | input | 200 MHz, both edges used |
 | rst_n | input | reset, low active; asserts at once and releases through a two-flop synchroniser, then starts the calibration |
-| start | input | starts a conversion of the four channels; a start that arrives while busy is held (one request) and runs when the controller is idle; a level held high converts back to back |
-| trim_load, trim_in[6:0] | input | load a trim code in place of the search; trim_load passes a two-flop synchroniser and trim_in must be stable while it is high; a load while busy is held until the search or conversion ends |
-| delay_load, delay_in[1:0] | input | count-start delay: delay_in 0 gives 1 half-period, 1 to 3 give 2 (the default); synchronised and held while busy like trim_load |
-| code0 to code3[6:0] | output | codes of the last pattern conversion, binary, valid 327.5 ns after the steering edge and read once busy falls |
-| cal_code[6:0], trim[6:0] | output | calibration channel code of the last conversion, trim in use |
-| cal_done, cal_fault, busy | output | calibration finished, search ended at trim 0 or 127, conversion running |
+| start | input | synchronous to clk: driven from a rising edge and settled within 1 ns of it; requests a conversion of the four channels |
+| trim_load, trim_in[6:0] | input | loads a trim code in place of the search, through the load capture of section 2.2 |
+| delay_load, delay_in[1:0] | input | count-start delay through the load capture of section 2.2: delay_in 0 gives 1 half-period, 1 to 3 give 2 (the default) |
+| code0 to code3[6:0] | output | codes of the last pattern conversion, binary, at the pins 327.5 ns after the steering edge; 0 from reset until the first pattern conversion |
+| cal_code[6:0] | output | calibration channel code of the last conversion of any kind |
+| bias_lost | output | the last pattern conversion ran while bias_good was low (section 2.3); 1 from reset until the first pattern conversion |
+| trim[6:0] | output | trim in use |
+| cal_done, cal_fault | output | calibration finished; the search ended at trim 0 or 127 |
+| busy | output | a request is accepted and its codes or verify are not yet in (section 2.2) |
+
+Codes, cal_code and bias_lost are read together once busy is low. A
+reader that needs every pattern conversion good repeats the ones with
+bias_lost set.
 
 ### 2.1 Start-up
 
@@ -63,12 +70,83 @@ only then starts the search or verifies a loaded trim, whether the trim is
 searched, strapped high through reset or loaded during the wait. The DAC
 already carries the code of that first conversion during the count (trim
 64 with the half-unit cell off for the search). A fall of bias_good clears
-the count, and during the search or the verify it starts the calibration
-again. A conversion requested while the bias is not ready waits for it.
+the count. A search trial or a verify during which bias_good fell (the
+window of section 2.3) starts the calibration again from the wait, so
+cal_code is undisturbed whenever cal_done is high and busy is low. Trials
+and verifies leave bias_lost unchanged, because it belongs to the pattern
+codes.
+
+busy is high from reset until the verify has ended. A start or a load that
+arrives during the start-up is held and served after it, a load ahead of a
+start, with busy high throughout. A load held during the search lets
+cal_done rise for three cycles when the search ends and fall as the held
+verify begins. A delay load during the start-up is applied when the
+controller goes idle after the verify, so the search always runs at the
+default delay of 2 half-periods. Until the first pattern conversion the
+code pins read 0, as an empty strip would, and bias_lost reads 1.
 
 The board must ramp avdd and dvdd monotonically from 0 V into their range
 in 20 us or less. rst_n may be released at any time, before or after the
 supplies are in range, because the controller waits for bias_good.
+
+### 2.2 Requests and busy
+
+Every request raises busy on a stated rising edge and holds it with no gap
+until that request's codes or verify are in. busy then falls on the rising
+edge 138 half-periods (345 ns) after the steering edge of the last
+conversion served, unless another request is waiting. The table gives the
+accepting edge of each pin.
+
+| Pin | Accepted on | busy high |
+|---|---|---|
+| start | the rising edge that samples it high after a low, or samples it high while the controller is idle or ends a conversion | after the accepting edge |
+| trim_load | the third rising edge that samples it high, the first after its two-flop synchroniser | after the accepting edge, until the verify at the new trim ends |
+| delay_load | the same edge as trim_load | never, the delay is a register write |
+
+A start held high converts back to back. A start during a conversion, a
+trial or a verify is held (one request) and served when the controller is
+next idle. A start while bias_good is not ready after the calibration is
+held with busy high until the bias has settled again. The held inputs are
+sampled when the conversion runs, 16 rising edges after the edge that
+begins it, so a held start digitises the inputs present then.
+
+The load pins share one capture. The data word passes two flops in step
+with the load's synchroniser, and the word taken is the one present at the
+first rising edge that samples the load high. The rule on the pins is
+therefore the following.
+
+* The load must be high across at least one rising edge of clk (one period
+  when it is driven from clk, one period and 1 ns otherwise).
+* The data must be valid from before the load rises until it falls.
+
+A load or start pulse that no rising edge samples is refused and leaves
+busy low. A sampled pulse, however short, is taken with the word of its
+first sampling edge and never with a later word. A second load that
+arrives while the first is still held replaces it. A trim load is served
+at once during the start-up wait, and otherwise when the controller is
+idle with the bias ready, where it lowers cal_done until its verify ends.
+A delay load is applied at once when the controller is idle and otherwise
+on the first idle edge, so no conversion changes its delay. A trim_load
+strapped high through reset loads once.
+
+### 2.3 Bias status
+
+bias_lost is set for a pattern conversion when the synchronised bias_good
+was low at any rising edge from two cycles before the edge that begins
+the conversion through the rising edge 132 half-periods after its
+steering edge, the first after the code hold. Earlier samples hold the
+conversion back through the settle count, and the ramp ends on the edge
+at 130 half-periods. The flag is loaded with the codes on their hold edge
+(131 half-periods) and may still rise on the falling edges at 133 and 135,
+because the last samples leave the synchroniser only then. It is final
+when busy falls. A disturbed pattern conversion is not repeated. The
+search uses the same window, ending at the read edge (134 half-periods,
+samples up to the end of the ramp).
+
+An upset of the controller's state register into an unused encoding
+returns it to idle on the next rising edge. A conversion in progress then
+runs to its end without registering pattern codes, so the pins keep the
+previous codes and bias_lost, and busy falls as usual.
 
 ## 3 Results
 
