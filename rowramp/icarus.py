@@ -8,6 +8,8 @@ from rowramp.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 
+CONTROLLER = ("rtl/rowramp_ctrl.sv", "rtl/trip_latch.sv", "rtl/load_capture.sv")
+
 
 def run_icarus(folder, name, sources, what, options=(), plusargs=(), limit=None):
     """Compile sources into folder/name.vvp and run it in folder; returns its output.

@@ -6,11 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-from rowramp.icarus import run_icarus
+from rowramp.icarus import CONTROLLER, run_icarus
 from rowramp.ngspice import SimulationError
 
-SOURCES    = ("model/rowramp_model.sv", "model/logic_bench.sv", "rtl/rowramp_ctrl.sv",
-              "rtl/trip_latch.sv", "rtl/load_capture.sv")
+SOURCES    = ("model/rowramp_model.sv", "model/logic_bench.sv", *CONTROLLER)
 FIGURES    = ("failures", "unknown_outputs")
 END_MARKER = "logic_bench_end"
 RUN_LIMIT  = 300          # s, the bench itself takes about a second

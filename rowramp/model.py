@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rowramp.codes import BITS, COUNT_DELAY, HALF_PERIOD, LSB
-from rowramp.icarus import run_icarus
+from rowramp.icarus import CONTROLLER, run_icarus
 from rowramp.ngspice import (DesignError, SimulationError, bench_environment, crossing, fill,
                              read_figures, read_run, run_ngspice, value_at)
 
@@ -277,8 +277,7 @@ def fit_residuals(parameters, runs):
 # ----------------------------------------------------------------------------
 # Model in Icarus
 # ----------------------------------------------------------------------------
-MODEL_SOURCES = ("model/rowramp_model.sv", "model/model_bench.sv", "rtl/rowramp_ctrl.sv",
-                 "rtl/trip_latch.sv")
+MODEL_SOURCES = ("model/rowramp_model.sv", "model/model_bench.sv", *CONTROLLER)
 MODEL_FIGURES = ("calibration_us", "model_trim", "model_reference_code", "model_cal_fault")
 
 
