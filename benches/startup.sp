@@ -192,6 +192,7 @@ if dac_ok
   let bg_us = bg * 1e6
   let dac_settle_us = dac_settle * 1e6
   let dac_after_bg_ns = (dac_settle - bg) * 1e9
+  let bg_after_dac_us = (bg - dac_settle) * 1e6
   let dac_final_ua = dac_final * 1e6
   let trial_index = floor(mean(time lt t_trial)*length(time))
   let at_trial = idac[trial_index]
@@ -199,6 +200,7 @@ if dac_ok
   echo "bg_us = $&bg_us"
   echo "dac_settle_us = $&dac_settle_us"
   echo "dac_after_bg_ns = $&dac_after_bg_ns"
+  echo "bg_after_dac_us = $&bg_after_dac_us"
   echo "ramp_current_error_pct = $&ramp_current_error_pct"
   echo "dac_final_ua = $&dac_final_ua"
 end

@@ -89,46 +89,65 @@ xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.
 * ----------------------------------------------------------------------------
 * Bias good
 * ----------------------------------------------------------------------------
-* Three conditions must hold together: st is low, sup (avdd less 0.9 V) turns
-* xsc on, and the DAC's 24-unit copy (isense) sinks more than about half of
-* its share of iref_ramp. While they hold, a copy of the core current charges
-* xctim, and the timer passes when xctim reaches the gate threshold. A failed
-* condition discharges xctim at once. The delay covers the reference's own
-* settling after its kick releases, which no static threshold resolves to
-* 0.1%. In the zero-current state xctim has no charging current, so bias_good
-* stays low.
+* Three conditions must hold together: st is low, the supply detector reads
+* avdd above its threshold, and the DAC's 24-unit copy (isense) sinks more
+* than about half of its share of iref_ramp. While they hold, a copy of the
+* core current charges xctim, and a failed condition discharges it at once.
+* bias_good rises when the timer has passed and quiet is high, and then
+* holds without quiet until a condition fails.
 *
-* bias_good also waits for quiet, which is low while avdd still rises. xcsl
-* feeds C dV/dt into xsld, and xslm sinks 12 times that against a small
-* copy of the core current from xslp. quiet stayed low through 40 us supply
-* ramps at every corner run. After the supply stops, the current in xsld
-* decays as 1/t, so quiet rises 1 to 4 us later. Without this check a slow
-* supply ramp passes the level checks while the ramp current still follows
-* avdd.
+* The supply detector takes its threshold from a bandgap comparison of two
+* substrate PNP branches fed from avdd, so it needs no current from the core
+* that it guards. quiet is low while avdd still rises, because a slow supply
+* ramp passes every level check while the ramp current still follows avdd.
 
 * gate line against the reference
 xmt1  mt   vp   avdd avdd sky130_fd_pr__pfet_01v8     w=0.42 l=6.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.058 of xpr1, half of the 24-unit share
 xmt2  mt   pc   avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.058 of xpr2
 xmtc  isense vp mt   avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* supply level
-xms1  ms   vp   avdd avdd sky130_fd_pr__pfet_01v8     w=0.525 l=2 ad=0.15 as=0.15 pd=1.63 ps=1.63  $ a quarter of xpr1
-xms2  ms   pc   avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5625 l=2 ad=0.16 as=0.16 pd=1.69 ps=1.69 $ a quarter of xpr2
-xmsc  msd  vp   ms   avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsd   msd  msd  avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ strong inversion for the 1:1 copy
-xss   sup  msd  avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrs1  avdd sup1 avss      sky130_fd_pr__res_high_po w=0.35 l=237                                     $ 0.46 Mohm in all, 0.9 V at 1.9 uA
-xrs2  sup1 sup  avss      sky130_fd_pr__res_high_po w=0.35 l=237
-xsc   supc sup  avss avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ turns on 0.5 V above avss
-xsp   supc vp   avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ weak pull-up from the core
+* supply divider, Thevenin source of the two branches
+* xrdh is shorted while the supply reads good, which lowers the falling
+* threshold by about 35 mV. xdh is wide so that its on-resistance stays
+* small against xrdh at ss and -20 C.
+xrdu  avdd dtop avss      sky130_fd_pr__res_high_po w=0.35 l=148                                     $ sets the rising threshold near 1.65 V
+xrdh  dtop dtap avss      sky130_fd_pr__res_high_po w=0.35 l=10
+xrdl  dtap avss avss      sky130_fd_pr__res_high_po w=0.35 l=395
+xdh   dtop low_supply dtap avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PNP branches, 1 to 8, 1 uA each at the trip
+* The branches cross where xrq drops VT ln 8. The series resistors give the
+* PTAT part about ten times that, which cancels the fall of V_BE.
+xra1  dtap dq1  avss      sky130_fd_pr__res_high_po w=0.35 l=290
+xra2  dtap dq2  avss      sky130_fd_pr__res_high_po w=0.35 l=290
+xrq   dq2  de2  avss      sky130_fd_pr__res_high_po w=0.35 l=55                                      $ 54 kohm, VT ln 8 at 1 uA
+xq1   avss avss dq1       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* comparator, dq2 against dq1
+xdc1  dcd   dq1  avss avss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ long for a small offset
+xdc2  dfl   dq2  avss avss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdp1  dcd   dcd  avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp2  dfl   dcd  avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdi1  supply_ok dfl avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdi2  supply_ok dfl avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdi3  low_supply supply_ok avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdi4  low_supply supply_ok avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * any condition failed
 xnr1  ok_n1 st    avdd  avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr2  ok_n2 isense ok_n1 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnr3  ok    supc  ok_n2 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnr3  ok    low_supply ok_n2 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr4  ok    st    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr5  ok    isense avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnr6  ok    supc  avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnr6  ok    low_supply avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xiok1 ok_b  ok    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xiok2 ok_b  ok    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -136,22 +155,32 @@ xiok2 ok_b  ok    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xtim  tsrc  vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L of an eighth of xp2, small gate
 xton  tim   ok_b  tsrc  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrst tim   ok_b  avss  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF, bias_good 0.05 to 0.2 us after the DAC settles
+xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF, passes 0.2 to 0.46 us after the conditions hold
 
 * supply slew
+* xcsl feeds C dV/dt into xsld, and xslm sinks ten times that against a
+* copy of the core current, so the check trips above about 45 nA, half of
+* what a 20 us ramp gives. After the supply stops, the diode current decays
+* as C n VT / t, so quiet rises about C n VT (1/I_th - 1/I_ramp) later,
+* 0.1 to 0.8 us after a 20 us ramp and 0.7 to 1.7 us after a 1 us ramp.
 xcsl  slew  avdd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF
 xsld  slew  slew  avss  avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xslm  quiet slew  avss  avss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xslp  quiet vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xslm  quiet slew  avss  avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xslp  quiet vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.45 uA
 
 * output, full avdd swing
-* The quiet inputs are long to limit the crowbar current while quiet rises
-* slowly, which dipped avdd by 1 mV through a 10 ohm source.
+* bias_good is fed back beside quiet, so that once it is high only a failed
+* condition pulls it low. The quiet inputs are long to limit the crowbar
+* current while quiet rises slowly. The output stage is long so that
+* bias_good rises in about 10 ns into 20 fF. With a 1 ns edge the charge
+* drawn through the supply source kicked the DAC output by 0.7% for 1 ns.
 xib1  bg_b  tim   nand  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xib5  nand  quiet avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib7  nand  bias_good avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xib2  bg_b  tim   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xib6  bg_b  quiet avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xib3  bias_good bg_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xib4  bias_good bg_b avdd avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.7 ps=3.7
+xib6  bg_b  quiet hold  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib8  hold  bias_good avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib3  bias_good bg_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow edge, see the note below
+xib4  bias_good bg_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends cgm_reference

@@ -71,3 +71,5 @@ The table gives the startup testbench figures with tramp = 20u (SETTLE_CYCLES = 
 With tramp = 40u every one of the ten cases also held, with errors within 0.0014%. 20 us is therefore the slowest ramp stated, with a factor of two in ramp time. With a 1 us ramp bias_good now rises at 2.4 to 4.9 us.
 
 The figures are from the startup testbench and from DC sweeps of the reference on the schematic.
+
+The supply-level check and the slew threshold have since been replaced (notes "Bias-good supply check gives up on a collapsing supply" and "Bias-good waits microseconds for the slew check").

@@ -56,10 +56,14 @@ through 100 ohm with 10 pF at the pin.
 ### 2.1 Start-up
 
 Inside the macro the reference raises bias_good (avdd domain) once it has
-started, the trim DAC's gate line carries most of its current, the supply
-has stopped rising and an analog timer has run. The controller
-synchronises bias_good, counts 16 clock cycles while it stays high and
-only then starts the search or verifies a loaded trim, whether the trim is
+started, the trim DAC's gate line carries most of its current, a bandgap
+supply detector reads avdd above its rising threshold (about 1.65 V), the
+supply has stopped rising and an analog timer has run. Once high,
+bias_good ignores the slew check and falls only when a condition fails,
+for example avdd below the falling threshold (1.59 to 1.63 V). It then
+waits for the whole sequence again. The controller synchronises
+bias_good, counts 16 clock cycles while it stays high and only then
+starts the search or verifies a loaded trim, whether the trim is
 searched, strapped high through reset or loaded during the wait. The DAC
 already carries the code of that first conversion during the count (trim
 64 with the half-unit cell off for the search). A fall of bias_good clears
@@ -67,8 +71,14 @@ the count, and during the search or the verify it starts the calibration
 again. A conversion requested while the bias is not ready waits for it.
 
 The board must ramp avdd and dvdd monotonically from 0 V into their range
-in 20 us or less. rst_n may be released at any time, before or after the
-supplies are in range, because the controller waits for bias_good.
+in 1 to 20 us, and keep avdd within 1.71 to 1.89 V with no more than 30 mV
+of ripple. rst_n may be released at any time, before or after the supplies
+are in range, because the controller waits for bias_good. bias_good does
+not flag fast supply steps, droops or falls that leave avdd above the
+falling threshold, although the DAC output moves by up to 2% on a 100 mV
+droop (note "DAC output moves with supply disturbances that bias_good
+cannot see"), so the board must keep avdd free of such events while
+converting.
 
 ## 3 Results
 
