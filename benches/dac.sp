@@ -29,6 +29,13 @@ xdcmp2 cmp2 cmp2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8
 xdcmp3 cmp3 cmp3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xdcmp4 cmp4 cmp4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
+* The sense line is split and each end held by a source. Joined, it rests in
+* triode near avss between the reference's source and the DAC's sink, and
+* every operating point then needs gmin stepping. Neither end feeds the
+* gate line or the reference core, so the code currents do not move.
+vrsense sense     0  0.3
+vdsense dac_sense 0  1.2
+
 * ----------------------------------------------------------------------------
 * Trim inputs, steer and DAC
 * ----------------------------------------------------------------------------
@@ -45,7 +52,7 @@ vst    steer   dvdd 0
 vstb   steer_b 0  0
 
 xdac   avdd 0 iref_ramp trim6 trim5 trim4 trim3 trim2 trim1 trim0 half steer steer_b
-+ isum vbot sense trim_dac
++ isum vbot dac_sense trim_dac
 
 .control
 set num_threads=1

@@ -1,0 +1,31 @@
+DAC testbench: gmin stepping at every code
+==========================================
+
+1 Failure
+---------
+
+The dac testbench took 92 to 1000 s a mismatch sample at tt. Each of its
+129 operating points needed dynamic gmin stepping, and a DC sweep over the
+codes fell back to a cold operating point at every step.
+
+2 Cause
+-------
+
+The sense line joins the reference's sense source (xmtc) to the DAC's
+24-unit sense sink. The sink wins, so the line rests in triode about
+30 mV above avss, where Newton iteration from a cold start or from the
+last code does not converge without gmin stepping. Under the HSPICE
+compatibility mode that signoff selects, a DC sweep whose trim bits come
+from behavioural sources still fell back at every step with the line held,
+and converged only with gmin raised to 1e-11 S, which moved the worst step
+by 0.07%.
+
+3 Fix
+-----
+
+The testbench holds the reference's end of the sense line at 0.3 V and the
+DAC's end at 1.2 V. Only the bias_good logic reads the line, so the code
+currents are unchanged. Every operating point now converges by Newton
+iteration alone. The printed figures of samples 1, 2 and 3 at tt are
+identical to the last digit, and a sample costs about 63 s of CPU against
+94 s (`signoff sim` at tt, two processes).
