@@ -3,8 +3,8 @@ offset: residual comparator offset after auto-zero
 * offset.sp: residual comparator offset after auto-zero
 * ============================================================================
 * Zero signal: the integrator holds its start level and vin is bisected to
-* the flip in nine runs of 200 ns over +-10 mV. The result is exact to
-* 0.04 mV, and a sample beyond +-9 mV reads at the edge.
+* the flip in eight runs of 200 ns over +-5 mV. The result is exact to
+* 0.04 mV, and a sample whose flip lies outside the bracket fails the run.
 * Top of span: the ramp runs at 4.5 uA into C_f with vin at the centre of
 * code 124, once with the sample's mismatch and once with MC_MM_SWITCH at 0.
 * The difference of the two ramp increments at the trip is the offset.
@@ -60,12 +60,12 @@ save v(trip) v(ramp) v(avdd) v(xch.o1m) v(xch.o1p)
 * every tran opens a new plot and hides the vectors of the last one.
 set gshare = 0.904
 set vtop = 0.778
-set lo = -0.01
-set hi = 0.01
+set lo = -0.005
+set hi = 0.005
 
 * zero signal, ramp held
 let k = 0
-while k < 9
+while k < 8
   let mid = 0.5*($lo + $hi)
   alterparam vsig = $&mid
   reset
@@ -96,6 +96,12 @@ while k < 9
     set hi = $&mid
   end
   let k = k + 1
+end
+* flip inside the bracket
+let edge = abs($lo + $hi)
+if edge > 0.0099
+  echo "offset: flip outside the +-5 mV bracket"
+  quit 1
 end
 let zero = 1000*$gshare*0.5*($lo + $hi)
 set zero = $&zero
