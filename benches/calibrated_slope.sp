@@ -79,6 +79,11 @@ xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 + samp az sel ramp_reset steer half trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + trip0 trip1 trip2 trip3 trip4 ramp bias_good rowramp_core
 
+* The operating point starts from the sense line in triode near avss and
+* bias_good high, where it rests. From a cold guess it needs gmin stepping,
+* which took a third of a short run.
+.nodeset v(xcore.dac_sense)=0.03 v(bias_good)={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -37,6 +37,7 @@ TOP_SELECT    = 1510e-9
 TOP_READ      = SETTLE + 1520e-9
 REFERENCE_LAG = 5e-9
 PATTERN_READS = tuple(SETTLE + when for when in (1115e-9, 1095e-9, 1080e-9, 1065e-9))
+HELD_STOP     = SETTLE + 1120e-9
 
 
 # ----------------------------------------------------------------------------
@@ -127,8 +128,7 @@ def select_margin(times, trips, select, steer, supply):
     return arming - last
 
 
-def circuit_figures(columns, supply):
-    """Codes and full-scale time of the reference, pattern and over-range runs."""
+def steering_edges(columns, supply, expected):
     times = columns[0]
     steers = []
     after = 0.0
@@ -138,21 +138,41 @@ def circuit_figures(columns, supply):
             break
         steers.append(edge)
         after = edge + 10e-9
-    if len(steers) != 3:
-        raise SimulationError(f"{len(steers)} steering edges, expected 3 (reference, pattern, over-range)")
+    if len(steers) != len(expected):
+        raise SimulationError(f"{len(steers)} steering edges, expected {len(expected)} "
+                              f"({', '.join(expected)})")
+    return steers
 
-    cal_done = crossing(times, columns[CAL_DONE], supply / 2)
+
+def reference_and_codes(columns, supply, pattern_steer, window_end):
+    """Reference code after cal_done and the pattern's codes at their reads."""
+    cal_done = crossing(columns[0], columns[CAL_DONE], supply / 2)
     if cal_done is None:
         raise SimulationError("cal_done never rose after the trim load")
     reference = code_at(columns, CAL_BITS, cal_done + REFERENCE_LAG, supply)
 
-    pattern_end = steers[1] + 331e-9
-    over_end = steers[2] + 320e-9
+    pattern_end = pattern_steer + 331e-9
     codes = []
     for when in PATTERN_READS:
-        if not pattern_end < when < over_end:
+        if not pattern_end < when < window_end:
             raise ValueError(f"read at {when * 1e9:.0f} ns is outside the pattern codes' window")
         codes.append(code_at(columns, CODE_BITS, when, supply))
+    return reference, codes
+
+
+def held_codes(columns, supply):
+    """Reference and pattern codes of a run that ends after the pattern reads."""
+    steers = steering_edges(columns, supply, ("reference", "pattern"))
+    reference, codes = reference_and_codes(columns, supply, steers[1], columns[0][-1])
+    return {"reference": reference, "codes": codes, "steers": steers}
+
+
+def circuit_figures(columns, supply):
+    """Codes and full-scale time of the reference, pattern and over-range runs."""
+    times = columns[0]
+    steers = steering_edges(columns, supply, ("reference", "pattern", "over-range"))
+    over_end = steers[2] + 320e-9
+    reference, codes = reference_and_codes(columns, supply, steers[1], over_end)
 
     # transfer from the trip times of the pattern conversion
     trips = columns[TRIPS]
@@ -192,20 +212,21 @@ def circuit_figures(columns, supply):
             "offset": offset, "select_margin": margin}
 
 
-def circuit_run(folder, trim, cells, supply):
+def circuit_run(folder, trim, cells, supply, stop=CIRCUIT_STOP, figures=circuit_figures):
+    """Whole circuit at one trim, read by figures(columns, supply) from 0 to stop."""
     library = ROOT / "build" / "cosim" / "rowramp_ctrl.so"
     if not library.is_file():
         raise SimulationError(f"{library} is missing (make cosim)")
     template = (ROOT / "benches" / "calibrated_circuit.sp").read_text()
-    fields = dict(cells, STOP_NS=f"{CIRCUIT_STOP * 1e9:g}", SETTLE_NS=f"{SETTLE * 1e9:g}",
+    fields = dict(cells, STOP_NS=f"{stop * 1e9:g}", SETTLE_NS=f"{SETTLE * 1e9:g}",
                   OVER_NS=f"{OVER_STEP * 1e9:g}",
                   OVER_V=f"{OVER_RANGE_V:g}", UNDER_V=f"{UNDER_RANGE_V:g}",
                   UNDER_SELECT_NS=f"{UNDER_SELECT * 1e9:g}", TOP_SELECT_NS=f"{TOP_SELECT * 1e9:g}",
                   TOP_V=f"{TOP_INPUT * LSB:g}", DATA="circuit.dat",
                   **trim_fields(trim))
     seconds = run_ngspice(folder, fill(template, fields), "circuit_run_done")
-    columns = read_run(folder / "circuit.dat", CIRCUIT_COLUMNS, CIRCUIT_STOP)
-    return circuit_figures(columns, supply), seconds
+    columns = read_run(folder / "circuit.dat", CIRCUIT_COLUMNS, stop)
+    return figures(columns, supply), seconds
 
 
 # ----------------------------------------------------------------------------

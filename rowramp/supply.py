@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rowramp.calibrated import PATTERN, STEER, circuit_run
+from rowramp.calibrated import HELD_STOP, PATTERN, STEER, circuit_run, held_codes
 from rowramp.model import STEER as SLOPE_STEER_COLUMN
 from rowramp.model import TARGET_CODE, TOP_CODE, characterised_search, short_run
 from rowramp.ngspice import DesignError, SimulationError, bench_environment
@@ -142,7 +142,7 @@ def main():
         # circuit and slope runs at the found trim
         def circuit_at(supply):
             run = folder / f"circuit_{supply:.2f}"
-            result, seconds = circuit_run(run, trim, cells(supply), supply)
+            result, seconds = circuit_run(run, trim, cells(supply), supply, HELD_STOP, held_codes)
             check_supply(run / "circuit.dat", supply, STEER)
             print(f"circuit run, {supply:.2f} V: pattern codes "
                   + ", ".join(str(code) for code in result["codes"])

@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from rowramp.calibrated import PATTERN_INPUT, SETTLE, STEER_LAG, circuit_figures, transfer_line
+from rowramp.calibrated import (HELD_STOP, PATTERN_INPUT, SETTLE, STEER_LAG, circuit_figures, held_codes,
+                                transfer_line)
 from rowramp.codes import COUNT_DELAY, HALF_PERIOD
 from rowramp.model import BRIDGE_DELAY
 from rowramp.ngspice import (DesignError, SimulationError, bench_environment, crossing, fill, read_run,
@@ -143,6 +144,28 @@ def test_circuit_figures_need_three_conversions():
     columns[1][columns[0] > SETTLE + 1000e-9] = 0.0
     with pytest.raises(SimulationError):
         circuit_figures(columns, 1.8)
+
+
+def until(columns, stop):
+    return columns[:, columns[0] <= stop]
+
+
+def test_held_codes_known_answer_and_short_runs():
+    result = held_codes(until(circuit_columns(pattern=(3, 41, 86, 120)), HELD_STOP), 1.8)
+    assert (result["reference"], result["codes"]) == (112, [3, 41, 86, 120])
+    # a run that ends before channel 0 is shown, or runs into the over-range
+    # conversion, is not read
+    with pytest.raises(ValueError):
+        held_codes(until(circuit_columns(), SETTLE + 1110e-9), 1.8)
+    with pytest.raises(SimulationError):
+        held_codes(circuit_columns(), 1.8)
+
+
+def test_held_codes_need_cal_done():
+    columns = until(circuit_columns(), HELD_STOP)
+    columns[2][:] = 0.0
+    with pytest.raises(SimulationError):
+        held_codes(columns, 1.8)
 
 
 # ----------------------------------------------------------------------------
