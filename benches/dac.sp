@@ -57,6 +57,10 @@ xdac   avdd 0 iref_ramp trim6 trim5 trim4 trim3 trim2 trim1 trim0 half steer ste
 .control
 set num_threads=1
 
+* Save only what the steps need. Every op writes its saved vectors into a new
+* plot, and with all nodes saved that took two thirds of the run.
+save vsum#branch dvdd
+
 * Results live in the constant plot, because every op opens a new plot and
 * hides the vectors made in the last one.
 let logic = 0

@@ -29,3 +29,22 @@ currents are unchanged. Every operating point now converges by Newton
 iteration alone. The printed figures of samples 1, 2 and 3 at tt are
 identical to the last digit, and a sample costs about 63 s of CPU against
 94 s (`signoff sim` at tt, two processes).
+
+4 Cost after the fix
+--------------------
+
+A sample still cost about 64 s of CPU, of which Newton iteration took a
+third. Every op writes the saved vectors into a new plot, and with no save
+statement that is every node and branch of the reference and the DAC. The
+testbench now saves only the summing source's current and dvdd. Samples 1,
+2 and 3 at tt print the same figures to the last digit, and a sample costs
+about 20 s (hand runs of the committed deck under the HSPICE compatibility
+mode, 8840 Newton iterations in both).
+
+A DC sweep over one index source, with the trim bits decoded in Gray order
+by behavioural sources, gave the same figures but no saving. Every sweep
+point is solved again from the start, even over a range where the code
+does not change (0 to 0.4 in steps of 0.1 took 149 iterations a point),
+and with the extra source the cold operating point needs about 150
+iterations, so it falls back to gmin stepping at the default limit of 100.
+The op loop with its 68 iterations a code stays.
