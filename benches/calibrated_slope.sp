@@ -81,7 +81,7 @@ xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 
 * The operating point starts from the sense line in triode near avss and
 * bias_good high, where it rests. From a cold guess it needs gmin stepping,
-* which took a third of a short run.
+* which took a fifth to a third of a short run.
 .nodeset v(xcore.dac_sense)=0.03 v(bias_good)={vdd}
 
 .control

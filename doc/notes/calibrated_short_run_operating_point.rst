@@ -21,7 +21,8 @@ testbench. From a cold guess Newton iteration does not reach it.
 
 The short-run deck sets a nodeset of 0.03 V on the sense line and of vdd on
 bias_good. The operating point then needs one pass of dynamic gmin stepping
-and 246 iterations, and takes about 1 s. The run's figures (slope, lag,
+and 246 iterations, and takes about 1 s. Two runs of the trim 64 deck side by side took 23.8 s
+and 18.6 s of CPU without and with the nodeset. The run's figures (slope, lag,
 held level, trip and decision times) agree with the earlier run to within
 1e-8 relative. The whole-circuit deck converges in about 1 s without it, so
 it has none.
