@@ -114,7 +114,7 @@ xmtc  isense vp mt   avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 * xrdh is shorted while the supply reads good, which lowers the falling
 * threshold by about 35 mV. xdh is wide so that its on-resistance stays
 * small against xrdh at ss and -20 C.
-xrdu  avdd dtop avss      sky130_fd_pr__res_high_po w=0.35 l=148                                     $ sets the rising threshold near 1.65 V
+xrdu  avdd dtop avss      sky130_fd_pr__res_high_po w=0.35 l=140                                     $ sets the rising threshold near 1.65 V
 xrdh  dtop dtap avss      sky130_fd_pr__res_high_po w=0.35 l=10
 xrdl  dtap avss avss      sky130_fd_pr__res_high_po w=0.35 l=395
 xdh   dtop low_supply dtap avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -136,22 +136,52 @@ xq2g  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h  avss avss de2       sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * comparator, dq2 against dq1
-xdc1  dcd   dq1  avss avss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ long for a small offset
-xdc2  dfl   dq2  avss avss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The diode of the mirror sits on the dq2 side. Below about 1.15 V the
+* mirror runs out of headroom and its diode side drops into triode, which
+* must read as a failed supply. With the diode on the dq1 side it read good.
+xdc1  dcd   dq2  avss avss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ long for a small offset
+xdc2  dgood dq1  avss avss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdp1  dcd   dcd  avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdp2  dfl   dcd  avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdi1  supply_ok dfl avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdi2  supply_ok dfl avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdi3  low_supply supply_ok avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdi4  low_supply supply_ok avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdp2  dgood dcd  avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdi1  low_supply dgood avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdi2  low_supply dgood avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* supply droop
+* The direct tap sits 3.5% above the filtered one, so the comparator trips
+* when avdd falls about 63 mV below its mean of the last 0.5 us, and 30 mV
+* of ripple at 10 MHz or more stays clear of the trip. The direct divider
+* is kept short because the poly's own capacitance made a 1.8 Mohm divider
+* lag avdd by about 20 ns.
+xrfu1 avdd fu   avss      sky130_fd_pr__res_high_po w=0.35 l=125
+xrfu2 fu   fhi  avss      sky130_fd_pr__res_high_po w=0.35 l=125
+xrfl1 fhi  fl1  avss      sky130_fd_pr__res_high_po w=0.35 l=100
+xrfl2 fl1  avss avss      sky130_fd_pr__res_high_po w=0.35 l=100                                     $ fhi at 0.444 of avdd
+xrgu1 avdd gu   avss      sky130_fd_pr__res_high_po w=0.35 l=514
+xrgu2 gu   favg avss      sky130_fd_pr__res_high_po w=0.35 l=514
+xrgl1 favg gl   avss      sky130_fd_pr__res_high_po w=0.35 l=386
+xrgl2 gl   avss avss      sky130_fd_pr__res_high_po w=0.35 l=386                                     $ favg at 0.429, 3.5% below fhi
+xcf   favg avss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                 $ 1 pF on 0.44 Mohm
+
+* droop comparator, fhi against favg
+* The mirror's diode is on the fhi side, so a supply too low for the
+* comparator reads as a droop.
+xfn0  ftail vn   avss avss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58       $ 3 uA, for a fast decision
+xfn1  fcd   fhi  ftail avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn2  fout  favg ftail avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfp1  fcd   fcd  avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfp2  fout  fcd  avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfi1  droop fout avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfi2  droop fout avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * any condition failed
 xnr1  ok_n1 st    avdd  avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr2  ok_n2 isense ok_n1 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnr3  ok    low_supply ok_n2 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnr3  ok_n3 low_supply ok_n2 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnr7  ok    droop ok_n3 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr4  ok    st    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr5  ok    isense avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr6  ok    low_supply avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnr8  ok    droop avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xiok1 ok_b  ok    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xiok2 ok_b  ok    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
