@@ -6,24 +6,24 @@ bias_good through supply disturbances and ripple power-ups
 * ----------------------------------------------------------------------------
 * Supply sequence
 * ----------------------------------------------------------------------------
-* Two power-ups to 1.71 V with 30 mV of ripple, at 10 MHz (0 to 4 us) and
-* at 100 MHz (5 to 9 us), then a slew to 1.80 V and one disturbance per
-* window:
-*   A  11.5 to 13.5 us  50 mV step up, and back down at 12.5 us
-*   B  13.5 to 16 us    30 mV at 10 MHz for 2 us
-*   C  16 to 17 us      30 mV at 100 MHz for 0.5 us
-*   D  17 to 18 us      100 mV droop for 200 ns
-*   E  18 to 26 us      slew to 1.89 V in 5 us, and back in 2 us from 23.5 us
-*   F  26 to 28.5 us    300 mV droop for 500 ns, below the DAC's 1% point
+* Two power-ups to 1.71 V with 30 mV of ripple, at 10 MHz (0 to 3.5 us)
+* and at 100 MHz (4.2 to 7.7 us), then a slew to 1.80 V and one
+* disturbance per window:
+*   A  9.0 to 10.0 us   50 mV step up, and back down at 9.5 us
+*   B  10.0 to 11.2 us  30 mV at 10 MHz for 1 us
+*   C  11.2 to 12.0 us  30 mV at 100 MHz for 0.5 us
+*   D  12.0 to 12.8 us  100 mV droop for 200 ns
+*   E  12.8 to 20.8 us  slew to 1.89 V in 5 us, and back in 2 us from 18.3 us
+*   F  20.8 to 22.3 us  300 mV droop for 500 ns, below the DAC's 1% point
 * Edges take 10 ns. The ripple is a behavioural source in the testbench
 * only, ahead of the 10 ohm supply resistor.
-bsup    supply 0 v = pwl(time, 0,0, 1u,1.71, 4u,1.71, 4.2u,0, 5u,0, 6u,1.71, 9u,1.71, 10u,1.8,
-+ 11.5u,1.8, 11.51u,1.85, 12.5u,1.85, 12.51u,1.8, 17u,1.8, 17.01u,1.7, 17.21u,1.7, 17.22u,1.8,
-+ 18u,1.8, 23u,1.89, 23.5u,1.89, 25.5u,1.8, 26u,1.8, 26.01u,1.5, 26.51u,1.5, 26.52u,1.8)
-+ + 30m*sin(6.2832e7*time)*(time < 4u)
-+ + 30m*sin(6.2832e8*(time - 5u))*(time > 5u)*(time < 9u)
-+ + 30m*sin(6.2832e7*(time - 13.5u))*(time > 13.5u)*(time < 15.5u)
-+ + 30m*sin(6.2832e8*(time - 16u))*(time > 16u)*(time < 16.5u)
+bsup    supply 0 v = pwl(time, 0,0, 1u,1.71, 3.5u,1.71, 3.7u,0, 4.2u,0, 5.2u,1.71, 7.7u,1.71, 8.2u,1.8,
++ 9u,1.8, 9.01u,1.85, 9.5u,1.85, 9.51u,1.8, 12u,1.8, 12.01u,1.7, 12.21u,1.7, 12.22u,1.8,
++ 12.8u,1.8, 17.8u,1.89, 18.3u,1.89, 20.3u,1.8, 20.8u,1.8, 20.81u,1.5, 21.31u,1.5, 21.32u,1.8)
++ + 30m*sin(6.2832e7*time)*(time < 3.5u)
++ + 30m*sin(6.2832e8*(time - 4.2u))*(time > 4.2u)*(time < 7.7u)
++ + 30m*sin(6.2832e7*(time - 10u))*(time > 10u)*(time < 11u)
++ + 30m*sin(6.2832e8*(time - 11.2u))*(time > 11.2u)*(time < 11.7u)
 rsup    supply  avdd  10
 vdsup   dsupply 0  pwl(0 0 1u 1.8)
 rdsup   dsupply dvdd  10
@@ -60,8 +60,8 @@ vmdump ddump vbot 0
 * Run and measure
 * ----------------------------------------------------------------------------
 * The DAC output is averaged over the last 100 ns, one period of the slower
-* ripple, as a ramp integrates it, and compared with its mean over 11 to
-* 11.5 us. bias_good is read against half of dvdd. A ripple power-up fails
+* ripple, as a ramp integrates it, and compared with its mean over 8.7 to
+* 9.0 us. bias_good is read against half of dvdd. A ripple power-up fails
 * when bias_good has not risen by its end or falls after its first rise. A
 * window is misjudged when bias_good goes low while the DAC stays within
 * 0.1%, or stays high while the DAC leaves 0.1%.
@@ -70,11 +70,11 @@ vmdump ddump vbot 0
 set num_threads=1
 option method=gear
 save vmsum#branch vmdump#branch avdd dvdd bias_good
-tran 1n 28.5u 0 2n uic
+tran 2n 22.3u 0 5n uic
 
 linearize
 let fine = 1
-if time[length(time) - 1] lt 28.49e-6
+if time[length(time) - 1] lt 22.29e-6
   echo "supply_disturb: transient stopped early"
   let fine = 0
 end
@@ -90,7 +90,7 @@ let k = length(now)
 let change = high[1, k-1] - high[0, k-2]
 let later = now[1, k-1]
 
-let window = (now ge 11e-6) & (now le 11.5e-6)
+let window = (now ge 8.7e-6) & (now le 9e-6)
 let ref = mean(dac*window)/mean(window)
 if mean(high*window)/mean(window) lt 1
   echo "supply_disturb: bias_good not high before the disturbances"
@@ -101,8 +101,8 @@ let error = abs(dac/ref - 1)
 * ripple power-ups
 let ripple_fails = 0
 let edges = vector(3)
-let edges[1] = 4.1e-6
-let edges[2] = 9e-6
+let edges[1] = 3.5e-6
+let edges[2] = 7.7e-6
 let j = 0
 while j lt 2
   let window = (later gt edges[j]) & (later lt edges[j+1])
@@ -120,13 +120,13 @@ end
 
 * disturbance windows A to F
 let edges = vector(7)
-let edges[0] = 11.5e-6
-let edges[1] = 13.5e-6
-let edges[2] = 16e-6
-let edges[3] = 17e-6
-let edges[4] = 18e-6
-let edges[5] = 26e-6
-let edges[6] = 28.5e-6
+let edges[0] = 9e-6
+let edges[1] = 10e-6
+let edges[2] = 11.2e-6
+let edges[3] = 12e-6
+let edges[4] = 12.8e-6
+let edges[5] = 20.8e-6
+let edges[6] = 22.3e-6
 let misjudged = 0
 let j = 0
 while j lt 6

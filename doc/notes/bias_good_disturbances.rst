@@ -41,6 +41,42 @@ The level check only reads avdd against a threshold, and the slew check only see
 3 Status
 --------
 
-Not fixed. The rows bias_good_fast_fall, bias_good_false_rises, bias_good_ripple_startup and bias_good_disturbance are listed as pending. A fix needs a fast detector of supply transients of either sign, or better dynamic supply rejection in the reference and the DAC's gate line.
+The false rises and the fast fall are fixed (notes "Bias-good supply detector reads good below 1.15 V" and "Bias-good misses a fast supply fall"), and the power-ups to 1.71 V with ripple at 10 and 100 MHz now raise bias_good once at the five corners. The droop comparator also catches the 100 mV and 300 mV droops. The table gives the supply_disturb testbench after these changes, worst DAC output (100 ns mean) in each window, at ff_hot, ss_cold_lowrc and ff_hot_highrc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Disturbance
+     - ff_hot
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - bias_good
+   * - 50 mV step up and down
+     - 0.71%
+     - 0.92%
+     - 0.59%
+     - high
+   * - 30 mV at 10 MHz
+     - 0.21%
+     - 0.29%
+     - 0.20%
+     - high
+   * - 30 mV at 100 MHz
+     - 0.15%
+     - 0.14%
+     - 0.11%
+     - high
+   * - 100 mV droop for 200 ns
+     - 1.93%
+     - 2.88%
+     - 1.59%
+     - low
+   * - 1.80 to 1.89 V in 5 us and back in 2 us
+     - 0.08%
+     - 0.10%
+     - 0.09%
+     - high
+
+The step and ripple windows are still misjudged. A 50 mV step is 2.8% of avdd and sits inside the ripple that the droop comparator must pass at 1.71 V, so no supply detector can separate them. The 10 MHz ripple moves the DAC output 0.2 to 0.3% while the ripple power-up requires bias_good to rise and stay high, so the remaining windows need better transient supply rejection in the reference core, the CTAT branch or the DAC's gate line. Where that sensitivity arises was not measured, and the row bias_good_disturbance stays pending.
 
 The figures are from the supply_disturb and supply_fall testbenches on the schematic.

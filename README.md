@@ -67,7 +67,9 @@ started, the trim DAC's gate line carries most of its current, a bandgap
 supply detector reads avdd above its rising threshold (about 1.65 V), the
 supply has stopped rising and an analog timer has run. Once high,
 bias_good ignores the slew check and falls only when a condition fails,
-for example avdd below the falling threshold (1.59 to 1.63 V). It then
+for example avdd below the falling threshold (1.57 to 1.65 V over the
+corners) or more than about 63 mV below its own mean of the last 0.5 us,
+which catches a fall at 1 V/us before the DAC output is 1% off. It then
 waits for the whole sequence again. The controller synchronises
 bias_good, counts 16 clock cycles while it stays high and only then
 starts the search or verifies a loaded trim, whether the trim is
@@ -92,12 +94,11 @@ code pins read 0, as an empty strip would, and bias_lost reads 1.
 The board must ramp avdd and dvdd monotonically from 0 V into their range
 in 1 to 20 us, and keep avdd within 1.71 to 1.89 V with no more than 30 mV
 of ripple. rst_n may be released at any time, before or after the supplies
-are in range, because the controller waits for bias_good. bias_good does
-not flag fast supply steps, droops or falls that leave avdd above the
-falling threshold, although the DAC output moves by up to 2% on a 100 mV
-droop (note "DAC output moves with supply disturbances that bias_good
-cannot see"), so the board must keep avdd free of such events while
-converting.
+are in range, because the controller waits for bias_good. bias_good falls
+on a droop of 100 mV, but it does not flag a 50 mV step or 30 mV of
+ripple, although the DAC output then moves by up to 0.8% (note "DAC
+output moves with supply disturbances that bias_good cannot see"), so the
+board must keep avdd free of such events while converting.
 
 ### 2.2 Requests and busy
 
