@@ -93,9 +93,9 @@ xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.
 * ----------------------------------------------------------------------------
 * Bias good
 * ----------------------------------------------------------------------------
-* Three conditions must hold together: st is low, the supply detector reads
-* avdd above its threshold, and the DAC's 24-unit copy (isense) sinks more
-* than about half of its share of iref_ramp. While they hold, a copy of the
+* Four conditions must hold together: st is low, the supply detector reads
+* avdd above its threshold, avdd is not in a droop, and the DAC's 24-unit
+* copy (isense) sinks more than about half of its share of iref_ramp. While they hold, a copy of the
 * core current charges xctim, and a failed condition discharges it at once.
 * bias_good rises when the timer has passed and quiet is high, and then
 * holds without quiet until a condition fails.
