@@ -326,3 +326,76 @@ at tt unless a corner is named.
        microsecond of the typ deck costs 98 CPU-seconds idle and 128
        converting at its 50 ps step, and 36 and 60 at 250 ps.
      - CI wall and CPU time
+
+5 Review of the start-up and latching repairs
+---------------------------------------------
+
+The start-up and latching repairs were reviewed with probes of the
+controller in Icarus, start-up decks at the corners and crossings and a
+clean-clone CI run, and the plan of the repairs was reviewed against the
+work that follows it (Q1 to Q5). The table below gives each finding with
+the run that shows its repair. Figures come from `signoff sim` runs on the
+schematic, with the ramp integrator extracted, unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1, Q4
+     - serious
+     - A conversion during which bias_good fell for 100 ns was delivered
+       with codes up to 6 high and nothing marked it.
+     - The bias_lost pin is loaded with the pattern codes and covers the
+       synchronised bias from two cycles before the conversion begins to
+       the edge after the code hold. A disturbed trial or verify restarts
+       the calibration. The second d_cosim output vector leaves room for
+       the 8-bit codes of the sparse readout.
+     - logic bench: bias_good low for 100 ns at start + 20 ns (codes
+       20 60 100 120, bias_lost 1) and at steer + 100 ns (codes 20 61 102
+       122, cal_code 114, bias_lost 1), the model's DAC 5% low meanwhile
+   * - X2, Q3
+     - serious
+     - A start while the bias was low after calibration left busy low,
+       and a start taken during the verify saw a 5 ns gap in busy.
+     - busy rises on the edge after the accepting edge of each request pin
+       (README section 2.2) and stays high with no gap until that
+       request's codes or verify are in. start is stated synchronous to
+       clk, so no raw pin feeds a flop other than a synchroniser.
+     - logic bench: busy on every edge for a start in the wait, in each
+       trial, in the verify, in a conversion, in a load's verify and with
+       bias_good low for 1 us in idle
+   * - X3, Q4
+     - serious
+     - A one-cycle trim_load of 40 with trim_in changing to 90 a cycle
+       later loaded 90.
+     - One load capture (rtl/load_capture.sv) for every load pin: the
+       data word passes two flops in step with the load's synchroniser,
+       and the word of the first edge that samples the load high is taken.
+     - logic bench: pulses of 1, 2 and 3 cycles on trim_load and
+       delay_load with the data changing as the load falls
+   * - X7
+     - minor
+     - Unused state encodings hung with busy high; start's timing, the
+       code pins before the first conversion and a delay load during the
+       wait were not stated; the power-up record named a commit that did
+       not hold its tree.
+     - Encodings 5 to 7 return to IDLE; README section 2 states the rest;
+       make powerup takes a corner, supply and temperature and records the
+       commit it ran on.
+     - logic bench upset cases; tests/cases/powerup_record.csv
+   * - X8
+     - moderate
+     - At a fixed trim the DAC output moved by -1.25% at -20 C and +1.38%
+       at 85 C (tt), because the diode's drain follows the gate line plus
+       the native follower's V_GS, both falling with temperature.
+     - The ramp branch takes slightly more CTAT than PTAT current, which
+       gives iref_ramp a TC of about -0.016%/K against the ratio's +0.016%/K
+       (note "Bias: ramp current against temperature").
+     - project row dac_temperature_drift: -0.054, -0.335, +0.322, -0.302
+       and +0.295% at tt, ss_cold, ff_hot, ss_cold_lowrc and ff_hot_highrc;
+       make calib at tt, ss_cold and ff_hot (trims 59, 98, 24)
