@@ -28,7 +28,7 @@ CROSSINGS = {
     "tt_cold":           ("tt",      ("temp=-20",)),
     "tt_hot":            ("tt",      ("temp=85",)),
 }
-BENCHES = ("startup", "ota_loop", "sample_settle", "dac_temp", "calibrated", "model")
+BENCHES = ("startup", "supply_fall", "supply_disturb", "ota_loop", "sample_settle", "dac_temp", "calibrated", "model")
 
 
 def figures_of(text):
