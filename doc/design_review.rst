@@ -399,3 +399,33 @@ schematic, with the ramp integrator extracted, unless a record is named.
      - project row dac_temperature_drift: -0.054, -0.335, +0.322, -0.302
        and +0.295% at tt, ss_cold, ff_hot, ss_cold_lowrc and ff_hot_highrc;
        make calib at tt, ss_cold and ff_hot (trims 59, 98, 24)
+   * - X4, Q2
+     - serious
+     - At the ss, 85 C, 1.71 V crossing bias_good rose 4.88 us after the
+       start of a 1 us supply ramp, because the slew node drained through
+       a subthreshold diode alone, so calibration ended near 8.6 us.
+     - The slew check's threshold is half of what a 20 us ramp gives, and
+       bias_good holds itself once high. bias_good then rises 2.15 us after
+       the start of the ramp at that crossing. The rise still follows the
+       slew node's recovery, whose spread over the corners is about as
+       wide as the 0.5 us window of the row, so the row stays open.
+     - project row bias_good_delay (pending): 0.351/0.378, 0.336/0.503,
+       0.396/0.158, 0.091/0.044 and 0.494/0.439 us after the DAC's 0.1%
+       point with 1 us and 20 us ramps at the five corners;
+       ramp_current_settling within 0.011%; make powerup at that crossing
+   * - X5, Q5
+     - serious
+     - On a slowly falling supply at ss_cold bias_good rose again at
+       1.352 V with the DAC output 19.6% low, because the level threshold
+       was avdd less a copy of the guarded current times R.
+     - A bandgap comparator of two substrate PNP branches on a divider of
+       avdd, with about 35 mV of hysteresis, takes no current from the
+       core and reads a failed supply when its mirror runs out of
+       headroom. A droop comparator against a filtered divider catches a
+       fast fall. Any failed check discharges the timer.
+     - project rows bias_good_slow_fall (40 to 86 mV of margin),
+       bias_good_fast_fall (35 to 95 mV), bias_good_false_rises (0) and
+       bias_good_ripple_startup (0) at the five corners;
+       bias_good_disturbance (pending, 3 to 4 windows misjudged, note
+       "DAC output moves with supply disturbances that bias_good cannot
+       see")

@@ -7,8 +7,10 @@ import csv
 import datetime
 import glob
 import os
+import re
 import subprocess
 import sys
+import tomllib
 
 from rowramp.ngspice import FIGURE, SimulationError
 
@@ -76,8 +78,29 @@ def missed_rows(status, pending):
     return missed
 
 
+def used_settings(bench, settings, config=CONFIG):
+    """The settings that the bench can take.
+
+    signoff refuses a setting that a deck never uses, and the supply decks
+    of the reference have no logic supply, so a deck gets only the
+    parameters it names in braces. A command bench gets every setting.
+    """
+    with open(config, "rb") as handle:
+        benches = {entry["name"]: entry for entry in tomllib.load(handle).get("bench", [])}
+    if bench not in benches:
+        raise SimulationError(f"{config} has no bench {bench}")
+    deck = benches[bench].get("deck")
+    if deck is None:
+        return settings
+    with open(deck) as handle:
+        text = handle.read()
+    return tuple(setting for setting in settings
+                 if re.search(r"\{[^}]*\b" + re.escape(setting.split("=")[0]) + r"\b", text))
+
+
 def run_one(crossing, bench, out_root, pending):
     corner, settings = CROSSINGS[crossing]
+    settings = used_settings(bench, settings)
     out = os.path.join(out_root, crossing, bench)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
     for setting in settings:

@@ -3,7 +3,11 @@
 # ============================================================================
 import datetime
 
-from rowramp.crossings import CROSSINGS, failure_line, figures_of, missed_rows, pending_rows, record_rows
+import pytest
+
+from rowramp.crossings import (CROSSINGS, failure_line, figures_of, missed_rows, pending_rows, record_rows,
+                              used_settings)
+from rowramp.ngspice import SimulationError
 
 WHEN = datetime.datetime(2026, 1, 2, 3, 4, 5, tzinfo=datetime.timezone.utc)
 
@@ -49,3 +53,18 @@ def test_pending_rows_of_the_macro(tmp_path):
     listed.write_text("rowramp:spec:model_agreement   not built\nmodel   not built\n\n"
                       "ramp_integrator:spec:x   other\n")
     assert pending_rows(listed) == {"model_agreement"}
+
+
+def test_deck_gets_only_the_parameters_it_names(tmp_path):
+    (tmp_path / "with.sp").write_text("title\nvd d 0 {0.4*dvdd}\nva a 0 {vdd}\n")
+    (tmp_path / "without.sp").write_text("title\nva a 0 {vdd}\nvx x 0 {vddx}\n")
+    config = tmp_path / "bench.toml"
+    config.write_text(f'[[bench]]\nname = "with"\ndeck = "{tmp_path}/with.sp"\n'
+                      f'[[bench]]\nname = "without"\ndeck = "{tmp_path}/without.sp"\n'
+                      '[[bench]]\nname = "script"\ncommand = "python3 -m x"\n')
+    settings = ("vdd=1.71", "dvdd=1.71")
+    assert used_settings("with", settings, config) == settings
+    assert used_settings("without", settings, config) == ("vdd=1.71",)
+    assert used_settings("script", settings, config) == settings
+    with pytest.raises(SimulationError):
+        used_settings("missing", settings, config)

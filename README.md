@@ -331,8 +331,8 @@ targets are listed below.
 | make layout | build/gds/ramp_integrator.gds from layout/ramp_integrator.py |
 | make drc, make lvs, make pex | the drawn core's checks through signoff; make pex also writes build/extracted/ramp_integrator.spice |
 | make layout_png | doc/ramp_integrator_layout.png from the GDS |
-| make powerup | the whole circuit at tt from zero supply: supply ramp, reset release, the wait for the bias and the search, appended to tests/cases/powerup_record.csv with its result, failures too |
-| make crossings | the short benches and the calibrated bench at the supply and temperature crossings that are not corners (about 15 minutes on 4 cores), appended to tests/cases/crossings_record.csv |
+| make powerup CORNER=tt VDD=1.8 T=27 | the whole circuit from zero supply: supply ramp, reset release, the wait for the bias and the search, appended to tests/cases/powerup_record.csv with its result and commit, failures too |
+| make crossings | the short benches, the calibrated bench and the model bench at the supply and temperature crossings that are not corners, appended to tests/cases/crossings_record.csv |
 | make model | the real-number model and the logic bench, compiled by Icarus with the default parameters |
 | make flow | the controller through the stock OpenROAD flow, into build/flow |
 | make datasheet | doc/datasheet.rst and its plots from the last `signoff run` of rowramp.toml and the records |
