@@ -429,3 +429,17 @@ schematic, with the ramp integrator extracted, unless a record is named.
        bias_good_disturbance (pending, 3 to 4 windows misjudged, note
        "DAC output moves with supply disturbances that bias_good cannot
        see")
+   * - X6, Q1
+     - serious
+     - CI spent 540 CPU-minutes on a reviewer's machine, 66 times one typ
+       run, mostly in the dac bench's 128 cold operating points a sample
+       and the supply bench's repeated search.
+     - The dac bench terminates the sense line at both ends, which removes
+       gmin stepping from every code, and saves only its two vectors. The
+       supply bench stops its whole-circuit runs once the pattern has read,
+       the short runs start from a nodeset, and the offset bisection runs
+       eight steps over +-5 mV. Every printed figure stayed the same.
+     - clean-clone CI on 1bbfae9: 200.9 CPU-minutes and 28.7 minutes wall
+       against 225.2 and 36.1 on e76f457, on the same machine, where one
+       typ run costs 264 CPU-seconds; 46 typ runs against the budget of
+       30, which stays open

@@ -46,7 +46,8 @@ TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CALIB_HEADER  = ["date_utc", "corner", "vdd_v", "temp_c", "trim_code", "reference_code",
                  "cal_fault", "calibration_us", "run"]
-WHERE         = re.compile(r"^(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>.+))?$")
+WHERE         = re.compile(r"^(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>.+)"
+                           r"| (?P<settings>\w+=\S+(?: \w+=\S+)*))?$")
 EXTRACTED     = re.compile(r"^\* (\S+), extracted by ", re.MULTILINE)
 VERDICT       = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*(?:: (.*))?$")
 RAMP_FIGURES  = ("slope_v_per_us", "ramp_rise_v", "deviation_pct", "start_shift_mv")
@@ -204,11 +205,15 @@ def read_values(path, config):
         if unit != row.unit:
             raise DatasheetError(f"{place}: unit '{unit}', the row's unit is '{row.unit}'")
 
-        kind = "sample" if match["sample"] else "statistic" if match["statistic"] else "corner"
+        kind = ("sample" if match["sample"] else "statistic" if match["statistic"]
+                else "settings" if match["settings"] else "corner")
         cell = cells.setdefault((name, match["corner"]), Cell(unit=unit, kind=kind))
         if cell.kind != kind or (kind == "corner" and cell.values):
             raise DatasheetError(f"{place}: a second value of {name} at {match['corner']}")
-        cell.note = match["statistic"] or ""
+        if kind == "settings":
+            cell.note = "; ".join(filter(None, (cell.note, match["settings"])))
+        else:
+            cell.note = match["statistic"] or ""
         cell.values.append(value)
     return cells
 
@@ -223,6 +228,8 @@ def cell_text(cell):
     unit = f" {cell.unit}" if cell.unit else ""
     if len(cell.values) == 1:
         return format_value(cell.values[0]) + unit
+    if cell.kind == "settings":
+        return " / ".join(format_value(value) for value in cell.values) + f"{unit} ({cell.note})"
     low, high = min(cell.values), max(cell.values)
     if cell.kind == "statistic":
         statistic = cell.note.replace("3sigma", "3 sigma")

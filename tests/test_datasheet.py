@@ -191,6 +191,17 @@ def test_samples_are_counted(tmp_path):
     assert next(row for row in rows if row[0] == "``offset``")[1] == "1.03 to 1.78 mV (3 samples)"
 
 
+@pytest.mark.parametrize("order", [(0.35, 0.5), (0.5, 0.35)])
+def test_row_settings_keep_their_order(tmp_path, order):
+    lines = VALUES[:3] + [f"offset,tt tramp={ramp},{value},mV,schematic"
+                          for ramp, value in zip(("1u", "20u"), order)]
+    project(tmp_path, values=lines)
+    run(tmp_path)
+    rows = results_table((tmp_path / "doc" / "datasheet.rst").read_text())
+    text = f"{order[0]:g} / {order[1]:g} mV (tramp=1u; tramp=20u)"
+    assert next(row for row in rows if row[0] == "``offset``")[1] == text
+
+
 def test_unmeasured_row_and_source(tmp_path):
     project(tmp_path)
     run(tmp_path)

@@ -170,120 +170,104 @@ estimated wire loads, with the ramp integrator as its extracted layout in
 every bench (signoff prints such mixed runs as "on the schematic"). Model
 figures come from the real-number model with parameters fitted at that
 corner. The logic rows come from the controller RTL in Icarus and from
-the stock OpenROAD flow. The figures are from `signoff run --release
-signoff/rowramp.toml` on commit bf8dd95, which doc/datasheet.rst also
-reads, except the rows that the start-up and latching repairs moved:
-conversion_time, calibration_time, reference_startup,
-ramp_current_settling and the logic and flow rows come from `signoff sim`
-runs on the repaired tree, at tt where a single figure is given. The
-other corners of those rows are in the CI run of that tree.
+the stock OpenROAD flow. The figures are from the clean-clone CI run
+(`signoff run signoff/rowramp.toml`) on commit 1bbfae9, which also
+ended on the five supply-check rows of the supply_fall and supply_disturb
+benches without judging them. Those five rows come from `signoff sim` of
+the two benches on the same circuit (commit 79dd4a3). Two rows pend,
+listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | Bench |
 |---|---|---|---|---|---|---|---|
-| conversion_typical | at most 2 LSB | 1 LSB | | | | | typ, trim 59 from make calib |
-| analog_power | at most 3 mW | 1.615 mW | | | | | typ |
-| channels_calibrated | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
-| conversion_time | at most 330 ns | 327.5 ns | | | | | calibrated |
-| reference_code | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | calibrated, trim from the model |
-| model_agreement | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
-| ramp_linearity | at most 0.5% | 0.0020% | 0.0019% | 0.018% | 0.0012% | 0.017% | ramp |
+| conversion_typical | at most 2 LSB | 0 LSB | | | | | typ, trim 59 from make calib |
+| analog_power | at most 3 mW | 1.70 mW | | | | | typ |
+| channels_calibrated | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | 0 LSB | 0 LSB | calibrated |
+| conversion_time | at most 330 ns | 327.5 ns | 327.5 ns | 327.5 ns | 327.5 ns | 327.5 ns | calibrated |
+| reference_code | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | 1 LSB | 1 LSB | calibrated, trim from the model |
+| model_agreement | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
+| ramp_linearity | at most 0.5% | 0.0019% | 0.0028% | 0.019% | 0.0018% | 0.017% | ramp |
 | comparator_offset | within 5 mV at 3 sigma | -1.28 to -0.33 mV | | | | | offset, 30 samples |
-| reference_startup | at most 2 us | 1.39 us | 1.73 us | 1.16 us | 1.58 us | 1.37 us | startup |
-| ramp_current_settling | within 0.1% | 0.0005% | 0.0009% | 0.0003% | -0.0001% | 0.0014% | startup, 1 and 20 us ramps, worst |
+| reference_startup | at most 2 us | 1.39 us | 1.73 us | 1.16 us | 1.57 us | 1.37 us | startup |
 | ota_phase_margin | at least 60 deg | 83.4 deg | 85.9 deg | 81.0 deg | 80.6 deg | 86.0 deg | ota_loop |
-| calibration_time | at most 8 us | 7.01 us | | | | | model, from the start of a 1 us supply ramp |
-| dnl (stretch) | at most 0.5 LSB | 0.030 LSB | 0.031 LSB | 0.031 LSB | 0.026 LSB | 0.030 LSB | model |
+| calibration_time | at most 8 us | 5.75 us | 5.97 us | 5.56 us | 5.59 us | 5.97 us | model, from the start of a 1 us supply ramp |
+| dnl (stretch) | at most 0.5 LSB | 0.026 LSB | 0.093 LSB | 0.025 LSB | 0.031 LSB | 0.029 LSB | model |
 | logic_bench | 0 failures | 0 | | | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | | | logic |
 | flow_violations | 0 | 0 | | | | | flow |
-| flow_setup_slack | at least 0 ns | +0.092 ns | | | | | flow |
-| flow_hold_slack | at least 0 ns | +0.152 ns | | | | | flow |
-| trim_window | 8 to 119 | 59 | 99 | 23 | 20 | 103 | calibrated |
-| ramp_start_shift | within 0.5 mV | -0.075 mV | -0.262 mV | -0.007 mV | -0.056 mV | -0.098 mV | ramp |
+| flow_setup_slack | at least 0 ns | +0.314 ns | | | | | flow |
+| flow_hold_slack | at least 0 ns | +0.092 ns | | | | | flow |
+| trim_window | 8 to 119 | 59 | 98 | 24 | 20 | 106 | calibrated |
+| ramp_current_settling | within 0.1% | -0.0074% | -0.0036% | -0.011% | -0.012% | -0.0027% | startup, 1 and 20 us ramps, worst |
+| bias_good_delay (open) | 0 to 0.5 us | 0.351 / 0.377 us | 0.336 / 0.503 us | 0.396 / 0.158 us | 0.091 / 0.044 us | 0.494 / 0.439 us | startup, 1 / 20 us ramps |
+| bias_good_slow_fall | at least 0 mV | 71.4 mV | 86.1 mV | 40.1 mV | 58.1 mV | 80.0 mV | supply_fall |
+| bias_good_fast_fall | at least 0 mV | 64.9 mV | 55.0 mV | 69.9 mV | 34.9 mV | 94.9 mV | supply_fall |
+| bias_good_false_rises | 0 | 0 | 0 | 0 | 0 | 0 | supply_fall |
+| bias_good_ripple_startup | 0 | 0 | 0 | 0 | 0 | 0 | supply_disturb |
+| bias_good_disturbance (open) | 0 windows | 3 | 4 | 3 | 4 | 3 | supply_disturb |
+| dac_temperature_drift | within 0.6% | -0.054% | -0.335% | +0.322% | -0.302% | +0.295% | dac_temp |
+| ramp_start_shift | within 0.5 mV | -0.075 mV | -0.261 mV | -0.007 mV | -0.055 mV | -0.097 mV | ramp |
 | comparator_offset_corners | within 5 mV at 3 sigma | | -0.75 to -0.29 mV | -3.89 to -0.21 mV | | | offset, 30 samples |
 | sample_settling | within 0.3125 mV | 0.000 mV | 0.0045 mV | 0.000 mV | -0.0002 mV | 0.000 mV | sample_settle |
-| supply_drift | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | supply |
-| count_start_offset | within 1.5 ns | -1.17 ns | +0.23 ns | -0.98 ns | -0.04 ns | -0.30 ns | model |
-| dac_step (unmet) | at most 1.04 units | 1.03 to 1.78 units | | | | | dac, 30 samples |
+| supply_drift | at most 2 LSB | 0 LSB | 1 LSB | 1 LSB | 1 LSB | 0 LSB | supply |
+| count_start_offset | within 1.5 ns | -1.17 ns | +0.23 ns | -1.08 ns | -0.07 ns | -0.27 ns | model |
+| dac_step (unmet) | at most 1.04 units | 1.04 to 1.59 units | | | | | dac, 30 samples |
 
-That run ended SIGNOFF FAIL on the logic bench's listed miss (a trim
-strapped through reset skipped the start-up wait), the planted logic
-fault that could not be counted while that row failed, and dac_step. The
-start-up wait now covers every path, so the only open item left is
-dac_step, which is recorded as out of reach after three attempts. The drawn core
-passes `signoff run --release signoff/ramp_integrator.toml` (SIGNOFF PASS:
-zero DRC errors in both decks, an LVS match, and a loop margin of at
-least 80 degrees on its extraction).
+The run ended SIGNOFF FAIL because the five supply-check rows were not
+judged (their decks set their own supply, which the rows' reasons now
+state). Of the judged rows, only dac_step (recorded out of reach after
+three attempts) and bias_good_delay (ss_cold with a 20 us ramp, 3 ns over)
+missed. The drawn core passes `signoff run signoff/ramp_integrator.toml`
+(SIGNOFF PASS: zero DRC errors in both decks, an LVS match, and a loop
+margin of at least 80 degrees on its extraction).
 
-The model and the transistors read the same codes at every corner. The
-table below gives the codes of the four pattern channels and the
-reference, each at its code centre, with the trim that the model's search
-found.
-
-| Corner | Trim | Transistor codes | Model codes |
-|---|---|---|---|
-| tt | 59 | 1, 40, 85, 124; reference 111 | 1, 40, 85, 124; reference 111 |
-| ss_cold | 99 | 1, 40, 85, 124; reference 111 | 1, 40, 85, 124; reference 111 |
-| ff_hot | 23 | 1, 40, 85, 124; reference 111 | 1, 40, 85, 124; reference 111 |
-| ss_cold_lowrc | 20 | 1, 40, 85, 124; reference 112 | 1, 40, 85, 124; reference 112 |
-| ff_hot_highrc | 103 | 1, 40, 85, 124; reference 111 | 1, 40, 85, 124; reference 111 |
-
-The model takes its block parameters from four or five short runs of the
-transistor core at each corner (slope against trim, the half-unit cell,
-ramp lag and held level, and the charge-sharing gain, offset and decision
-delay of the channels, read where the preamp inputs cross). Over the
-corners the slope unit is 11.3 to 19.3 mV/us, the half-unit cell 0.51 to
-0.53 units, g 0.905 to 0.906, the ramp lag 1.06 to 2.04 ns and the
-decision delay 2.27 to 3.90 ns. The model then runs the controller RTL
-itself for the search, so its trim is the one the controller would find
-on those parameters. Its DNL comes from a slow input ramp of 1037
-conversions on four channels and is limited by the 1/32 LSB input step,
-because the model's ramp is a straight line. The ramp bench's deviation
-of at most 0.018% of full scale (0.02 LSB) supports that.
-
+The model takes its block parameters from short runs of the transistor
+core at each corner and runs the controller RTL itself for the search, so
+its trim is the one the controller would find on those parameters. Its
+DNL comes from a slow input ramp on four channels at both count delays.
 The converter's transfer is fitted to the trip times of the four pattern
-channels. Its offset is -0.41 LSB and its gain error +0.14% at tt, and
-over the five corners the offset lies between -0.41 and -0.04 LSB and the
-gain error between -0.07% and +0.49%. The calibration channel's input,
-vbot + 0.7 V, lies exactly on the edge between codes 111 and 112, and the
-half-unit cell centres the search residual on that edge, so the
-reference reads 111 or 112. With the trim found at 1.8 V, the ramp slope
-moves by 0.25 to 0.37%/V over the corners (supply bench). In the
-calibrated bench an input 0.825 V above vbot reads 127, one at code 126.5
-reads 126 and trips before the count ends, and one 25 mV below vbot reads
-0 at every corner. The time from the last spurious trip after the select
-edge to the arming edge is at least 7.5 ns.
+channels: its offset lies between -0.41 and -0.05 LSB and its gain error
+between -0.13% and +0.69% over the five corners. With the trim found at
+1.8 V, the ramp slope moves by 0.26 to 0.38%/V (supply bench). At trim 64
+the DAC output stays within 0.34% of its 27 C value from -20 to 85 C at
+every corner (dac_temp bench, note "Bias: ramp current against
+temperature").
 
-The controller routes in the stock flow in 1362 cells including taps
-(13967 um2). Setup is timed at ss_n40C_1v60, the slowest view at or below
-the macro's lowest supply, and hold at ff_n40C_1v95 and ff_100C_1v95, each
-with a 5% derate: setup slack +0.092 ns, hold slack +0.152 ns and no route
-violation (`signoff sim` of the flow bench on the tree of this release
-repair). At ss_n40C_1v60 the decoded codes reach their pins about 331 ns
-after the ramp starts (doc/notes/controller_code_pins.rst).
+The controller routes in the stock flow with setup timed at
+ss_n40C_1v60, the slowest view at or below the macro's lowest supply, and
+hold at ff_n40C_1v95 and ff_100C_1v95, each with a 5% derate. At
+ss_n40C_1v60 the decoded codes reach their pins about 331 ns after the
+ramp starts (note "Controller: code pins past the conversion time").
 
 The transistor start-up search (make calib) is recorded in
-tests/cases/calib_record.csv, which also keeps the runs of earlier
-designs. Its newest runs, on 2026-12-23 at commit 5b90feb (the whole
-circuit on transistors, the ramp integrator from its extracted layout and
-the other blocks from their schematics), set cal_done 6.62 us after reset
-at each condition, as the table below shows. The model's search ends at the
-same trims (calibrated and model benches of the release run).
+tests/cases/calib_record.csv with the runs of earlier designs. Its newest
+runs, on commit 7315478, started from the circuit's operating point and
+set cal_done 3.74 us after reset at each condition, as the table below
+shows.
 
 | Condition | Trim code | Reference code | cal_fault |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 59 | 111 | 0 |
-| ss_cold, 1.71 V, -20 C | 99 | 111 | 0 |
-| ff_hot, 1.89 V, 85 C | 23 | 111 | 0 |
+| tt, 1.8 V, 27 C | 59 | 112 | 0 |
+| ss_cold, 1.71 V, -20 C | 98 | 111 | 0 |
+| ff_hot, 1.89 V, 85 C | 24 | 112 | 0 |
 
-make crossings ran the startup, ota_loop, sample_settle and calibrated
-benches at five more crossings (ff at 85 C and 1.71 V, ff at -20 C and
-1.89 V, ss at 85 C, tt at -20 C and at 85 C), last on commit 5b90feb, with
-the trim from the model's search. Every row held there, as
-tests/cases/crossings_record.csv shows with the commit that it ran on.
-The largest channel error was 1 LSB, at ff, -20 C, 1.89 V, where the
-converter's offset is -0.74 LSB, and the model read the transistors'
-reference code at all five (model_difference_lsb 0).
+make powerup ran the whole circuit from zero supply on commit 86caa45
+(tests/cases/powerup_record.csv). At tt, 1.8 V, 27 C bias_good rose
+2.04 us and cal_done 5.76 us after the start of the 1 us supply ramp
+(trim 59, reference 112). At ss, 85 C, 1.71 V they rose at 2.68 us and
+6.41 us (trim 99, reference 112), within the specification's 8 us.
+
+make crossings ran the startup, supply_fall, supply_disturb, ota_loop,
+sample_settle, dac_temp, calibrated and model benches at five more
+crossings (ff at 85 C and 1.71 V, ff at -20 C and 1.89 V, ss at 85 C, tt
+at -20 C and at 85 C), as tests/cases/crossings_record.csv shows: the
+short benches without start-up and the calibrated bench on 7315478 (with
+the new calibration record not yet committed), the start-up, supply and
+model benches on 86caa45. Every row held there except
+count_start_offset at ff, -20 C, 1.89 V (-2.12 ns, also -2.07 ns before
+the review repairs), bias_good_delay (0.84 us at ss, 85 C with a 20 us
+ramp) and the disturbance windows, all listed in signoff/pending. The
+model's calibration ended within 5.37 to 6.39 us of the supply ramp's
+start, and the largest channel error was 1 LSB.
 
 ## 4 Tools
 
