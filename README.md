@@ -171,11 +171,9 @@ every bench (signoff prints such mixed runs as "on the schematic"). Model
 figures come from the real-number model with parameters fitted at that
 corner. The logic rows come from the controller RTL in Icarus and from
 the stock OpenROAD flow. The figures are from the clean-clone CI run
-(`signoff run signoff/rowramp.toml`) on commit 1bbfae9, which also
-ended on the five supply-check rows of the supply_fall and supply_disturb
-benches without judging them. Those five rows come from `signoff sim` of
-the two benches on the same circuit (commit 79dd4a3). Two rows pend,
-listed in signoff/pending with their reasons.
+(`signoff run signoff/rowramp.toml`) on commit fb97844, which
+doc/datasheet.rst also reads. Two rows pend, listed in signoff/pending
+with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | Bench |
 |---|---|---|---|---|---|---|---|
@@ -212,11 +210,9 @@ listed in signoff/pending with their reasons.
 | count_start_offset | within 1.5 ns | -1.17 ns | +0.23 ns | -1.08 ns | -0.07 ns | -0.27 ns | model |
 | dac_step (unmet) | at most 1.04 units | 1.04 to 1.59 units | | | | | dac, 30 samples |
 
-The run ended SIGNOFF FAIL because the five supply-check rows were not
-judged (their decks set their own supply, which the rows' reasons now
-state). Of the judged rows, only dac_step (recorded out of reach after
-three attempts) and bias_good_delay (ss_cold with a 20 us ramp, 3 ns over)
-missed. The drawn core passes `signoff run signoff/ramp_integrator.toml`
+The run ended SIGNOFF OPEN. Only dac_step (recorded out of reach after
+three attempts), bias_good_delay (ss_cold with a 20 us ramp, 3 ns over)
+and bias_good_disturbance missed, all three listed in signoff/pending. The drawn core passes `signoff run signoff/ramp_integrator.toml`
 (SIGNOFF PASS: zero DRC errors in both decks, an LVS match, and a loop
 margin of at least 80 degrees on its extraction).
 
