@@ -968,6 +968,22 @@ module logic_unit #(
     check(case_number, !must_move || moved > 0, $sformatf("%s: no code moved with the DAC low", what));
   endtask
 
+  // one conversion with bias_good low for width, delay after the rise of
+  // start or of steer; low_from is when the dip begins
+  task automatic convert_with_dip(input string what, input bit from_steer, input real delay,
+                                  input real width, output real low_from);
+    fork
+      convert(9, what);
+      begin
+        if (from_steer) @(posedge steer);
+        else            @(posedge start);
+        low_from = $realtime + delay;
+        #(delay) bias_good = 1'b0;
+        #(width) bias_good = 1'b1;
+      end
+    join
+  endtask
+
   task automatic pattern_inputs(input int trim_code);
     set_inputs(input_for(expect_delay + 20.5, trim_code, 1'b1), input_for(expect_delay + 60.5, trim_code, 1'b1),
                input_for(expect_delay + 100.5, trim_code, 1'b1), input_for(expect_delay + 120.5, trim_code, 1'b1));
@@ -1003,15 +1019,7 @@ module logic_unit #(
     check_codes(9, plan_final, "undisturbed conversion");
     check(9, bias_lost === 1'b0, $sformatf("undisturbed conversion: bias_lost %b, expected 0", bias_lost));
 
-    fork
-      convert(9, "bias_good low from start + 20 ns");
-      begin
-        @(posedge start);
-        low_from  = $realtime + 20.0;
-        #(20.0) bias_good = 1'b0;
-        #(100.0) bias_good = 1'b1;
-      end
-    join
+    convert_with_dip("bias_good low from start + 20 ns", 1'b0, 20.0, 100.0, low_from);
     check(9, bias_lost === 1'b1, $sformatf("bias_good low from start + 20 ns: bias_lost %b, expected 1", bias_lost));
     check_lowered(9, plan_final, low_from, low_from + 100.0, 1'b0, "bias_good low from start + 20 ns");
 
@@ -1020,29 +1028,15 @@ module logic_unit #(
 
     // on the falling edge 100 ns after the steering edge, clear of the
     // rising edge there
-    fork
-      convert(9, "bias_good low from steer + 100 ns");
-      begin
-        @(posedge steer);
-        low_from = $realtime + 102.5;
-        #(102.5) bias_good = 1'b0;
-        #(100.0) bias_good = 1'b1;
-      end
-    join
+    convert_with_dip("bias_good low from steer + 100 ns", 1'b1, 102.5, 100.0, low_from);
     check(9, bias_lost === 1'b1, $sformatf("bias_good low from steer + 100 ns: bias_lost %b, expected 1", bias_lost));
     check_lowered(9, plan_final, low_from, low_from + 100.0, 1'b1, "bias_good low from steer + 100 ns");
 
     // sampled low by the rising edge alone, 122 to 140 half-periods after
     // the steering edge: the pattern window ends at 132
     for (int halves = 122; halves <= 140; halves += 2) begin
-      fork
-        convert(9, $sformatf("bias_good low at %0d half-periods", halves));
-        begin
-          @(posedge steer);
-          #((halves - 1) * HALF_PERIOD) bias_good = 1'b0;
-          #(2 * HALF_PERIOD) bias_good = 1'b1;
-        end
-      join
+      convert_with_dip($sformatf("bias_good low at %0d half-periods", halves), 1'b1,
+                       (halves - 1) * HALF_PERIOD, 2 * HALF_PERIOD, low_from);
       check(9, bias_lost === (halves <= 132),
             $sformatf("bias_good sampled low only at the rising edge %0d half-periods after steer: bias_lost %b, expected %0d",
                       halves, bias_lost, halves <= 132));
