@@ -559,7 +559,11 @@ def readme_section(text, title, path):
 
 
 def read_readme(path):
-    """Block diagram and pin section of the README."""
+    """Block diagram and pin section of the README, the pins as blocks.
+
+    Each block is ("heading", text), ("paragraph", text), ("list", items)
+    or ("table", rows), in the order of the README.
+    """
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -568,17 +572,26 @@ def read_readme(path):
     if not diagram:
         raise DatasheetError(f"{path}: the block diagram section holds no diagram")
 
-    pins = readme_section(text, "2 Pins", path)
-    paragraphs, table = [], []
-    for block in re.split(r"\n\s*\n", pins.strip()):
+    blocks = []
+    for block in re.split(r"\n\s*\n", readme_section(text, "2 Pins", path).strip()):
         lines = block.splitlines()
+        if lines[0].startswith("### "):
+            blocks.append(("heading", lines.pop(0)[4:].strip()))
+        if not lines:
+            continue
         if all(markdown_cells(line) for line in lines):
-            table = [markdown_cells(line) for line in lines if not set(line) <= set("|-: ")]
+            rows = [markdown_cells(line) for line in lines if not set(line) <= set("|-: ")]
+            if len(rows) < 2 or any(len(row) != len(rows[0]) for row in rows):
+                raise DatasheetError(f"{path}: a table of the pin section is ragged")
+            blocks.append(("table", rows))
+        elif lines[0].startswith("* "):
+            items = re.split(r"\n\* ", "\n".join(lines)[2:])
+            blocks.append(("list", [" ".join(item.split()) for item in items]))
         else:
-            paragraphs.append(" ".join(line.strip() for line in lines))
-    if len(table) < 2 or any(len(row) != len(table[0]) for row in table):
+            blocks.append(("paragraph", " ".join(line.strip() for line in lines)))
+    if not any(kind == "table" for kind, _ in blocks):
         raise DatasheetError(f"{path}: the pin section holds no table")
-    return diagram.group(1).rstrip("\n"), paragraphs, table
+    return diagram.group(1).rstrip("\n"), blocks
 
 
 # ----------------------------------------------------------------------------
@@ -717,8 +730,15 @@ def identity_text(identity):
     return text
 
 
+def renumbered(content):
+    """README section 2 is section 3 of the datasheet."""
+    if isinstance(content, list):
+        return [renumbered(item) for item in content]
+    return re.sub(r"(^|\bsection )2\.(\d)", r"\g<1>3.\2", content)
+
+
 def design_sections(readme):
-    diagram, pin_text, pin_table = readme
+    diagram, pins = readme
     clock_mhz = 1 / (2 * HALF_PERIOD) / 1e6
     out = heading("1 Description", "=")
     out += paragraph(
@@ -737,10 +757,20 @@ def design_sections(readme):
     out += ["   " + line if line else "" for line in diagram.splitlines()] + [""]
 
     out += heading("3 Pins", "=")
-    for text in pin_text:
-        out += paragraph(escape(text))
-    out += list_table([escape(cell) for cell in pin_table[0]],
-                      [[escape(cell) for cell in row] for row in pin_table[1:]])
+    for kind, content in pins:
+        content = renumbered(content)
+        if kind == "heading":
+            out += heading(content, "-")
+        elif kind == "table":
+            out += list_table([escape(cell) for cell in content[0]],
+                              [[escape(cell) for cell in row] for row in content[1:]])
+        elif kind == "list":
+            for item in content:
+                lines = paragraph(escape(item))
+                out += ["* " + lines[0]] + ["  " + line for line in lines[1:-1]]
+            out += [""]
+        else:
+            out += paragraph(escape(content))
     return out
 
 

@@ -479,3 +479,52 @@ def test_garbled_release_flag_fails(tmp_path):
     report.write_text(json.dumps({"verdict": "FAIL", "release": "yes", "inputs": {}}))
     with pytest.raises(DatasheetError, match="release is not true or false"):
         datasheet.run_identity(tmp_path, report.parent)
+
+
+# ----------------------------------------------------------------------------
+# Pin section
+# ----------------------------------------------------------------------------
+
+PIN_SECTION = """## 2 Pins
+
+Pins below, see section 2.1.
+
+| Pin | Direction | Description |
+|---|---|---|
+| busy | output | see section 2.1 |
+
+### 2.1 Requests
+
+Each request is held.
+
+* The load must be high across
+  one rising edge.
+* The data must be valid.
+
+| Pin | Accepted on |
+|---|---|
+| start | a rising edge |
+
+## 3 Results
+"""
+
+
+def test_pin_subsections_tables_and_lists(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text(README.split("## 2 Pins")[0] + PIN_SECTION)
+    _, blocks = datasheet.read_readme(path)
+    assert [kind for kind, _ in blocks] == ["paragraph", "table", "heading", "paragraph", "list", "table"]
+    assert blocks[1][1][0] == ["Pin", "Direction", "Description"]
+    assert blocks[4][1] == ["The load must be high across one rising edge.", "The data must be valid."]
+    text = "\n".join(datasheet.design_sections((" a", blocks)))
+    assert "3.1 Requests\n------------" in text
+    assert "see section 3.1" in text and "section 2.1" not in text and "###" not in text
+    assert "* The load must be high across one rising edge." in text
+
+
+@pytest.mark.parametrize("table", ["| a | b |\n|---|---|\n| 1 |", "| a | b |"])
+def test_pin_table_ragged_or_missing_fails(tmp_path, table):
+    path = tmp_path / "README.md"
+    path.write_text(README.split("## 2 Pins")[0] + "## 2 Pins\n\nText.\n\n" + table + "\n\n## 3 Results\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_readme(path)
