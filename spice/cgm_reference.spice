@@ -93,12 +93,12 @@ xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.
 * ----------------------------------------------------------------------------
 * Bias good
 * ----------------------------------------------------------------------------
-* Five conditions must hold together: st is low, the supply detector reads
-* avdd above its threshold, avdd is not in a droop, the DAC's 24-unit copy
-* (isense) sinks more than about half of its share of iref_ramp, and quiet is
-* high. While they hold, the RC timer charges, and a failed condition resets
-* it at once. bias_good rises when the timer passes. Once bias_good is high,
-* quiet no longer counts, so supply slew after the start cannot pull it low.
+* Four conditions must hold together: st is low, the supply detector reads
+* avdd above its threshold, avdd is not in a droop, and the DAC's 24-unit
+* copy (isense) sinks more than about half of its share of iref_ramp. While they hold, a copy of the
+* core current charges xctim, and a failed condition discharges it at once.
+* bias_good rises when the timer has passed and quiet is high, and then
+* holds without quiet until a condition fails.
 *
 * The supply detector takes its threshold from a bandgap comparison of two
 * substrate PNP branches fed from avdd, so it needs no current from the core
@@ -174,79 +174,47 @@ xfi1  droop fout avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xfi2  droop fout avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * any condition failed
-* restless is high while quiet is low and bias_good is still low, so a
-* supply slew holds the timer in reset only before the rise. Its quiet input
-* is long to limit the crowbar current while quiet moves slowly.
-xrs1  rs_n  quiet avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrs2  restless bias_good rs_n avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrs3  restless quiet avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrs4  restless bias_good avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 xnr1  ok_n1 st    avdd  avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr2  ok_n2 isense ok_n1 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr3  ok_n3 low_supply ok_n2 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnr7  ok_n4 droop ok_n3 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnr9  ok    restless ok_n4 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnr7  ok    droop ok_n3 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr4  ok    st    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr5  ok    isense avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr6  ok    low_supply avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr8  ok    droop avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnr10 ok    restless avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xiok1 ok_b  ok    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xiok2 ok_b  ok    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * timer
-* An RC timer (0.8 Mohm, 1 pF), because the DAC output's settling after the
-* conditions hold scales with the core's gm over its capacitors, and the
-* core sets gm as 1/R. It passes 0.33 to 0.60 us after every condition
-* holds, against 0.22 to 0.42 us from there to the DAC's 0.1% point after a
-* 1 us ramp. xtrst carries avdd over R, about 2 uA, while a condition fails.
-xrt1  avdd  trt   avss       sky130_fd_pr__res_high_po w=0.35 l=400
-xrt2  trt   tim   avss       sky130_fd_pr__res_high_po w=0.35 l=400
+xtim  tsrc  vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L of an eighth of xp2, small gate
+xton  tim   ok_b  tsrc  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrst tim   ok_b  avss  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF
+xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF, passes 0.2 to 0.46 us after the conditions hold
 
 * supply slew
-* xcsl feeds C dV/dt into xsld, and xslm sinks fifty times that against five
-* copies of xslp, so quiet falls above about 45 nA, half of what a 20 us
-* ramp gives. The clamp (xslk against six copies, xcd to xsnk) sinks the
-* excess above six fifths of that threshold. The slew node then never sits
-* more than n VT ln(6/5) above the trip, and quiet recovers within about
-* C n VT / (6 I_th) once the supply stops, rather than C n VT / I_th.
-xsn   vps   vn    avss  avss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ a tenth of xn1
-xspd  vps   vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18    $ a tenth of xp2, so vps sits near vp
+* xcsl feeds C dV/dt into xsld, and xslm sinks ten times that against a
+* copy of the core current, so the check trips above about 45 nA, half of
+* what a 20 us ramp gives. After the supply stops, the diode current decays
+* as C n VT / t, so quiet rises about C n VT (1/I_th - 1/I_ramp) later,
+* 0.1 to 0.8 us after a 20 us ramp and 0.7 to 1.7 us after a 1 us ramp.
 xcsl  slew  avdd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF
-xsld  slew  slew  avss  avss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xslm  quiet slew  avss  avss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xslp1 quiet vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.45 uA each
-xslp2 quiet vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslp3 quiet vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslp4 quiet vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslp5 quiet vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* slew clamp
-* The copies hang from their own line (vps), because on vp their gate
-* charge, which moves as quiet and the clamp switch, pulled the DAC output
-* 0.06% off for microseconds after bias_good rose.
-xslk  clamp slew  avss  avss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xslc1 clamp vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslc2 clamp vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslc3 clamp vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslc4 clamp vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslc5 clamp vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslc6 clamp vps   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcd   clamp clamp avdd  avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgp   sink  clamp avdd  avdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgd   sink  sink  avss  avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnk  slew  sink  avss  avss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsld  slew  slew  avss  avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslm  quiet slew  avss  avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xslp  quiet vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.45 uA
 
 * output, full avdd swing
-* The output stage is long so that bias_good rises in about 10 ns into
-* 20 fF. With a 1 ns edge the charge drawn through the supply source kicked
-* the DAC output by 0.7% for 1 ns.
-xib1  bg_b  tim   avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xib2  bg_b  tim   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xib3  bias_good bg_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bias_good is fed back beside quiet, so that once it is high only a failed
+* condition pulls it low. The quiet inputs are long to limit the crowbar
+* current while quiet rises slowly. The output stage is long so that
+* bias_good rises in about 10 ns into 20 fF. With a 1 ns edge the charge
+* drawn through the supply source kicked the DAC output by 0.7% for 1 ns.
+xib1  bg_b  tim   nand  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xib5  nand  quiet avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib7  nand  bias_good avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib2  bg_b  tim   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xib6  bg_b  quiet hold  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib8  hold  bias_good avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xib3  bias_good bg_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow edge, see the note below
 xib4  bias_good bg_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends cgm_reference
