@@ -63,3 +63,69 @@ Five cases miss. At tt and 85 C quiet went high for a moment during the 20 us ra
 The timer passes 0.20 (ff_hot) to 0.46 us (ss_cold) after the other conditions hold, against 0.26 to 0.41 us from those conditions to the DAC's 0.1% point. After every supply ramp run here quiet rose later than the timer passed, so quiet sets the rise. The timer was not resized and holds no margin for wire load on the gate line.
 
 The figures are from the startup testbench on the schematic (the five corners with the committed deck, the crossings with the same netlist and a copy of the deck that also printed the internal edges).
+
+4 Clamped slew node and RC timer
+--------------------------------
+
+A first cut of the repair asked by X4 and Q2 was simulated on commit b1bc69d and then withdrawn, because it misses the row at more corners than the circuit it replaces. Its parts are these:
+
+- quiet is a fifth input of the condition gate, so a supply slew resets the timer until bias_good has risen, and the timer alone sets the rise.
+- The timer is a resistor of 0.8 Mohm (res_high_po) charging 1 pF, because the DAC settling after the conditions hold should scale with the core's RC.
+- A clamp (a mirror of the slew diode against six fifths of the trip current, feeding a sink on the slew node) keeps the slew node within n VT ln(6/5) of the trip, so that recovery is no longer C n VT / I_th.
+- The threshold copies hang from a gate line of their own (vps, a PMOS diode fed by an NMOS copy from vn).
+
+The last part fixes a failure met on the way. With eleven threshold copies on vp, their gate charge moved as quiet and the clamp node switched, vp sat 0.16 mV off its final value for microseconds after bias_good rose, and ramp_current_error_pct read -0.058% (1 us ramp) and -0.067% (20 us ramp) at tt against -0.007% and -0.005% before. With the copies on vps it reads within 0.005% at every case in the table below.
+
+The table gives bg_after_dac_us of the first cut and the timer's own time (bias_good's rise less the last rise of the condition gate), in us, from the startup testbench deck with internal nodes saved, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tramp = 1u
+     - tramp = 20u
+     - Timer
+   * - tt
+     - 0.105
+     - 0.444
+     - 0.445
+   * - ss_cold
+     - 0.297
+     - 0.558
+     - 0.559
+   * - ff_hot
+     - 0.144
+     - 0.363
+     - 0.363
+   * - ss_cold_lowrc
+     - 0.084
+     - 0.712
+     - 0.346
+   * - ff_hot_highrc
+     - 0.196
+     - 0.605
+     - 0.605
+   * - ff, 85 C, 1.71 V
+     - 0.148
+     - 0.368
+     - 0.368
+   * - ff, -20 C, 1.89 V
+     - 0.032
+     - 0.327
+     - 0.326
+   * - ss, 85 C, 1.71 V
+     - 0.564
+     - 0.599
+     - 0.598
+   * - tt, -20 C
+     - 0.100
+     - 0.431
+     - 0.430
+   * - tt, 85 C
+     - 0.123
+     - 0.473
+     - 0.472
+
+Five cases miss. Two causes remain. The RC timer spreads from 0.33 to 0.61 us, about as widely as the 0.5 us window, while the time from the conditions to the DAC's 0.1% point after a 1 us ramp spreads only from 0.22 to 0.42 us. After a 20 us ramp quiet still recovers 0.3 to 0.9 us after the supply stops (0.9 us at ss_cold), so the clamp recovers far more slowly than C n VT / (6 I_th) predicts. The slow transition of quiet through the restless gate's threshold and the gate capacitance of the two 25 um mirrors on the slew node were seen, but their share was not measured. With a 20 us ramp the condition gate's rising edge also kicks the DAC output by up to 1.3% for about 1 ns through the isense node, and that kick then marks the DAC's 0.1% point, so the 20 us figures at most corners equal the timer's time.
+
+After a 1 us ramp the DAC output passes 50% and 99% of its final value within 0.09 to 0.20 us of each other and then takes another 0.06 to 0.46 us to come within 0.1%. Most of the spread lies below 1%, so a threshold of the isense condition nearer the full current would narrow it little. It was not tried.
