@@ -29,9 +29,17 @@ xp1   p1d vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16
 xp2   vp  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * cascodes
-xcn   vp  vnc n2d   avss  sky130_fd_pr__nfet_01v8_lvt w=160 l=4 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ weak inversion, holds n2d near 0.23 V, L 4 for gain
+xcn   vp  vnc n2d   avss  sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6     $ weak inversion, holds n2d near 0.2 V, small drain for supply rejection
 xrc   vnc vn  avss        sky130_fd_pr__res_high_po w=1 l=41                                    $ 14 kohm, lifts vnc 0.13 V above vn
 xcp   vnc vp  p1d   avdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6    $ lvt, so that vp leaves xp1 0.4 V of V_SD
+
+* supply rejection
+* A supply edge pulls charge out of the drain capacitance of xcn at vp, and
+* the loop amplifies the current step that follows. xcbal draws a matching
+* charge from p1d, so that the diode side sees the same step and the loop
+* holds. xcvp keeps V_SG of every mirror on vp steady above a few MHz.
+xcbal p1d avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                              $ 0.1 pF, about twice the drain capacitance of xcn
+xcvp  vp  avdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                             $ 2 pF
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -88,7 +96,12 @@ xpc   pc   pc   avdd avdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 p
 
 xpr1  prd       vp  avdd avdd sky130_fd_pr__pfet_01v8     w=1.845 l=2 ad=0.54 as=0.54 pd=4.27 ps=4.27 $ PTAT share 0.50 at 27 C
 xpr2  prd       pc  avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.535 l=2 ad=0.74 as=0.74 pd=5.65 ps=5.65 $ CTAT share 0.50, TC of the total -0.016%/K
-xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ lvt, L 4 for gain
+xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ lvt, small drain because its well couples avdd into iref_ramp
+
+* A supply edge adds charge to iref_ramp through the well of xcr and through
+* the drain capacitance of xfol at pc, which xpr2 mirrors. xcprd takes about
+* as much out of prd, and the cascode passes that to iref_ramp.
+xcprd prd  avss sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                              $ 9 fF, about the charge of both paths per volt
 
 * ----------------------------------------------------------------------------
 * Bias good

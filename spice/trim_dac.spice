@@ -107,6 +107,7 @@ xpcasc1  vcasc pcasc avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 xncasc   pcasc gate avss avss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdcasc0  vcasc vcasc cmid avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdcasc1  cmid cmid avss avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcvc     vcasc avss sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                          $ 0.5 pF against the overlap of xcasc to avdd, small for a quick start-up
 
 * ----------------------------------------------------------------------------
 * Units
@@ -195,15 +196,22 @@ xinvert1 avdd avss trim1 trim1_b trim_dac_invert
 xinvert0 avdd avss trim0 trim0_b trim_dac_invert
 xinverth avdd avss half half_b trim_dac_invert
 
+* switch driver supply
+* An on switch couples avdd into isum or idump through its gate, about 16 fF
+* over the nine cells. The drivers therefore run from drive, which follows
+* avdd with a 150 ns time constant. Their static current is leakage only.
+xrdrv    avdd drive avss sky130_fd_pr__res_high_po w=0.35 l=76                                        $ 75 kohm
+xcdrv    drive avss sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                $ 2 pF, holds drive within about 50 mV when every driver switches
+
 * steering, the fixed group enabled by the supplies so that every group sees the same gate delay
-xsteerf avdd avss steer steer_b avdd avss fixed isum idump trim_dac_steer
-xsteer6 avdd avss steer steer_b trim6 trim6_b bit6 isum idump trim_dac_steer
-xsteer5 avdd avss steer steer_b trim5 trim5_b bit5 isum idump trim_dac_steer
-xsteer4 avdd avss steer steer_b trim4 trim4_b bit4 isum idump trim_dac_steer
-xsteer3 avdd avss steer steer_b trim3 trim3_b bit3 isum idump trim_dac_steer
-xsteer2 avdd avss steer steer_b trim2 trim2_b bit2 isum idump trim_dac_steer
-xsteer1 avdd avss steer steer_b trim1 trim1_b bit1 isum idump trim_dac_steer
-xsteer0 avdd avss steer steer_b trim0 trim0_b bit0 isum idump trim_dac_steer
-xsteerh avdd avss steer steer_b half half_b halfcell isum idump trim_dac_steer
+xsteerf drive avss steer steer_b avdd avss fixed isum idump trim_dac_steer
+xsteer6 drive avss steer steer_b trim6 trim6_b bit6 isum idump trim_dac_steer
+xsteer5 drive avss steer steer_b trim5 trim5_b bit5 isum idump trim_dac_steer
+xsteer4 drive avss steer steer_b trim4 trim4_b bit4 isum idump trim_dac_steer
+xsteer3 drive avss steer steer_b trim3 trim3_b bit3 isum idump trim_dac_steer
+xsteer2 drive avss steer steer_b trim2 trim2_b bit2 isum idump trim_dac_steer
+xsteer1 drive avss steer steer_b trim1 trim1_b bit1 isum idump trim_dac_steer
+xsteer0 drive avss steer steer_b trim0 trim0_b bit0 isum idump trim_dac_steer
+xsteerh drive avss steer steer_b half half_b halfcell isum idump trim_dac_steer
 
 .ends trim_dac
