@@ -29,8 +29,8 @@ xp1   p1d vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16
 xp2   vp  vp  avdd  avdd  sky130_fd_pr__pfet_01v8  w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * cascodes
-xcn   vp  vnc n2d   avss  sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6     $ weak inversion, holds n2d near 0.2 V, small drain for supply rejection
-xrc   vnc vn  avss        sky130_fd_pr__res_high_po w=1 l=41                                    $ 14 kohm, lifts vnc 0.13 V above vn
+xcn   vp  vnc n2d   avss  sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6     $ weak inversion, L 1 for a small drain at vp
+xrc   vnc vn  avss        sky130_fd_pr__res_high_po w=1 l=53                                    $ 18 kohm, lifts vnc 0.18 V above vn, so that n2d stays at 0.23 V
 xcp   vnc vp  p1d   avdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6    $ lvt, so that vp leaves xp1 0.4 V of V_SD
 
 * supply rejection
