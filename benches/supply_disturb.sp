@@ -16,10 +16,12 @@ bias_good through supply disturbances and ripple power-ups
 *   E  12.8 to 20.8 us  slew to 1.89 V in 5 us, and back in 2 us from 18.3 us
 *   F  20.8 to 22.3 us  300 mV droop for 500 ns, below the DAC's 1% point
 * Edges take 10 ns. The ripple is a behavioural source in the testbench
-* only, ahead of the 10 ohm supply resistor.
+* only, ahead of the 10 ohm supply resistor. The sequence ends on a flat
+* segment because pwl() in a B source extends its last slope, which took
+* avdd past 30 V by the end of window F.
 bsup    supply 0 v = pwl(time, 0,0, 1u,1.71, 3.5u,1.71, 3.7u,0, 4.2u,0, 5.2u,1.71, 7.7u,1.71, 8.2u,1.8,
 + 9u,1.8, 9.01u,1.85, 9.5u,1.85, 9.51u,1.8, 12u,1.8, 12.01u,1.7, 12.21u,1.7, 12.22u,1.8,
-+ 12.8u,1.8, 17.8u,1.89, 18.3u,1.89, 20.3u,1.8, 20.8u,1.8, 20.81u,1.5, 21.31u,1.5, 21.32u,1.8)
++ 12.8u,1.8, 17.8u,1.89, 18.3u,1.89, 20.3u,1.8, 20.8u,1.8, 20.81u,1.5, 21.31u,1.5, 21.32u,1.8, 22.3u,1.8)
 + + 30m*sin(6.2832e7*time)*(time < 3.5u)
 + + 30m*sin(6.2832e8*(time - 4.2u))*(time > 4.2u)*(time < 7.7u)
 + + 30m*sin(6.2832e7*(time - 10u))*(time > 10u)*(time < 11u)
