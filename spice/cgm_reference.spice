@@ -37,8 +37,9 @@ xcp   vnc vp  p1d   avdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 p
 * A supply edge pulls charge out of the drain capacitance of xcn at vp, and
 * the loop amplifies the current step that follows. xcbal draws a matching
 * charge from p1d, so that the diode side sees the same step and the loop
-* holds. xcvp keeps V_SG of every mirror on vp steady above a few MHz.
-xcbal p1d avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                              $ 0.1 pF, about twice the drain capacitance of xcn
+* holds. A MIM capacitor there missed the balance by a factor of three at
+* ss_cold_lowrc, because its corner does not follow the drain junctions. xcvp keeps V_SG of every mirror on vp steady above a few MHz.
+xcbal p1d avss avss avss sky130_fd_pr__nfet_01v8 w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ off, its drain tracks that of xcn over the corners, W set for the least 1 MHz error
 xcvp  vp  avdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                             $ 2 pF
 
 * ----------------------------------------------------------------------------
@@ -101,7 +102,7 @@ xcr   iref_ramp vp  prd  avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.3
 * A supply edge adds charge to iref_ramp through the well of xcr and through
 * the drain capacitance of xfol at pc, which xpr2 mirrors. xcprd takes about
 * as much out of prd, and the cascode passes that to iref_ramp.
-xcprd prd  avss sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                              $ 9 fF, about the charge of both paths per volt
+xcprd prd  avss avss avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6     $ off, a drain like that of xfol
 
 * ----------------------------------------------------------------------------
 * Bias good
