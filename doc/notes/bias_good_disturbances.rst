@@ -41,42 +41,54 @@ The level check only reads avdd against a threshold, and the slew check only see
 3 Status
 --------
 
-The false rises and the fast fall are fixed (notes "Bias-good supply detector reads good below 1.15 V" and "Bias-good misses a fast supply fall"), and the power-ups to 1.71 V with ripple at 10 and 100 MHz now raise bias_good once at the five corners. The droop comparator also catches the 100 mV and 300 mV droops. The table gives the supply_disturb testbench after these changes, worst DAC output (100 ns mean) in each window, at ff_hot, ss_cold_lowrc and ff_hot_highrc.
+The false rises and the fast fall are fixed (notes "Bias-good supply detector reads good below 1.15 V" and "Bias-good misses a fast supply fall"), and the power-ups to 1.71 V with ripple at 10 and 100 MHz now raise bias_good once at the five corners. The droop comparator also catches the 100 mV and 300 mV droops. The transient supply rejection of the reference and the trim DAC was then improved (note "Supply edges pass through the reference and the DAC drivers"). The table gives the supply_disturb testbench on cda0df9, worst DAC output (100 ns mean) in each window. bias_good stays high in the first three windows and in the slew, and falls in both droops, at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Disturbance
+     - tt
+     - ss_cold
      - ff_hot
      - ss_cold_lowrc
      - ff_hot_highrc
-     - bias_good
    * - 50 mV step up and down
-     - 0.71%
-     - 0.92%
-     - 0.59%
-     - high
+     - 0.045%
+     - 0.062%
+     - 0.051%
+     - 0.052%
+     - 0.043%
    * - 30 mV at 10 MHz
-     - 0.21%
-     - 0.29%
-     - 0.20%
-     - high
+     - 0.039%
+     - 0.035%
+     - 0.035%
+     - 0.039%
+     - 0.036%
    * - 30 mV at 100 MHz
-     - 0.15%
-     - 0.14%
-     - 0.11%
-     - high
+     - 0.021%
+     - 0.039%
+     - 0.024%
+     - 0.038%
+     - 0.025%
    * - 100 mV droop for 200 ns
-     - 1.93%
-     - 2.88%
-     - 1.59%
-     - low
+     - 0.093%
+     - 0.110%
+     - 0.116%
+     - 0.126%
+     - 0.140%
    * - 1.80 to 1.89 V in 5 us and back in 2 us
-     - 0.08%
-     - 0.10%
-     - 0.09%
-     - high
+     - 0.046%
+     - 0.044%
+     - 0.041%
+     - 0.055%
+     - 0.037%
+   * - 300 mV droop for 500 ns
+     - 2.1%
+     - 2.5%
+     - 2.5%
+     - 5.8%
+     - 1.2%
 
-The step and ripple windows are still misjudged. A 50 mV step is 2.8% of avdd and sits inside the ripple that the droop comparator must pass at 1.71 V, so no supply detector can separate them. The 10 MHz ripple moves the DAC output 0.2 to 0.3% while the ripple power-up requires bias_good to rise and stay high, so the remaining windows need better transient supply rejection in the reference core, the CTAT branch or the DAC's gate line. Where that sensitivity arises was not measured, and the row bias_good_disturbance stays pending.
+The step, ripple and slew windows are now judged right at every corner by rejection alone, with the DAC within 0.062%. The 100 mV droop for 200 ns is misjudged at tt, where the DAC output stays within 0.1% (0.093%) while the droop comparator pulls bias_good low. At the other corners it leaves 0.1% by 10 to 40%. Each edge of the droop carries twice the charge of a 50 mV step and both edges fall within one window, so the droop moves the DAC about twice as far as the step. With the step met, the droop therefore lands near 0.1%, and further rejection would move it below 0.1% at every corner. The droop reaches 1.70 V, below the supply range, but the testbench judges it like the windows inside the range. The remaining window needs a decision on how that droop is judged, or a droop check that trips only where the DAC leaves 0.1%. Neither lies in the reference core or the DAC, so the row bias_good_disturbance stays pending.
 
 The figures are from the supply_disturb and supply_fall testbenches on the schematic.
