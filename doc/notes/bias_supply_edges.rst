@@ -145,6 +145,6 @@ The table gives the supply_disturb testbench after the fix (cda0df9), worst DAC 
      - 0.055%
      - 0.037%
 
-The DAC also rejects a supply ramp better. In the startup testbench with a 20 us ramp it now reaches its 0.1% point 0.2 to 3.1 us before the ramp ends (0.08 to 0.30 us after it before), while bias_good still waits for the supply to stop rising, so bias_good follows the 0.1% point by 0.8 to 3.3 us instead of 0.04 to 0.50 us. With the 1 us ramp the 0.1% point moves by -0.06 to +0.21 us, and the reference settles 0.08 to 0.15 us later (1.87 us at ss_cold against the limit of 2 us), mostly because xcvp slows vp at power-up.
+The DAC also rejects a supply ramp better. In the startup testbench with a 20 us ramp it now reaches its 0.1% point 0.2 to 3.1 us before the ramp ends (0.08 to 0.30 us after it before), while bias_good still waits for the supply to stop rising, so bias_good follows the 0.1% point by 0.8 to 3.3 us instead of 0.04 to 0.50 us. With the 1 us ramp the 0.1% point moves by -0.06 to +0.21 us, and the reference settles 0.08 to 0.15 us later (1.87 us at ss_cold against the limit of 2 us). Which of the new capacitors causes this was not isolated.
 
 bias_good stays high through the step, ripple and slew windows at every corner, and the ripple power-ups still raise it once. The 100 mV droop is the window that remains, as described in the note "DAC output moves with supply disturbances that bias_good cannot see". The figures are from the supply_disturb, startup and AC analyses on the schematic.
