@@ -38,7 +38,8 @@ xcp   vnc vp  p1d   avdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 p
 * the loop amplifies the current step that follows. xcbal draws a matching
 * charge from p1d, so that the diode side sees the same step and the loop
 * holds. A MIM capacitor there missed the balance by a factor of three at
-* ss_cold_lowrc, because its corner does not follow the drain junctions. xcvp keeps V_SG of every mirror on vp steady above a few MHz.
+* ss_cold_lowrc, because its corner does not follow the drain junctions.
+* xcvp keeps V_SG of every mirror on vp steady above a few MHz.
 xcbal p1d avss avss avss sky130_fd_pr__nfet_01v8 w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ off, its drain tracks that of xcn over the corners, W set for the least 1 MHz error
 xcvp  vp  avdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                             $ 2 pF
 

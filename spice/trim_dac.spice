@@ -201,7 +201,7 @@ xinverth avdd avss half half_b trim_dac_invert
 * over the nine cells. The drivers therefore run from drive, which follows
 * avdd with a 150 ns time constant. Their static current is leakage only.
 xrdrv    avdd drive avss sky130_fd_pr__res_high_po w=0.35 l=76                                        $ 75 kohm
-xcdrv    drive avss sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                $ 2 pF, holds drive within about 50 mV when every driver switches
+xcdrv    drive avss sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                $ 2 pF, the reservoir for the drivers' switching charge
 
 * steering, the fixed group enabled by the supplies so that every group sees the same gate delay
 xsteerf drive avss steer steer_b avdd avss fixed isum idump trim_dac_steer
