@@ -89,6 +89,6 @@ The false rises and the fast fall are fixed (notes "Bias-good supply detector re
      - 5.8%
      - 1.2%
 
-The step, ripple and slew windows are now judged right at every corner by rejection alone, with the DAC within 0.062%. The 100 mV droop for 200 ns is misjudged at tt, where the DAC output stays within 0.1% (0.093%) while the droop comparator pulls bias_good low. At the other corners it leaves 0.1% by 10 to 40%. Each edge of the droop carries twice the charge of a 50 mV step and both edges fall within one window, so the droop moves the DAC about twice as far as the step. With the step met, the droop therefore lands near 0.1%, and further rejection would move it below 0.1% at every corner. The droop reaches 1.70 V, below the supply range, but the testbench judges it like the windows inside the range. The remaining window needs a decision on how that droop is judged, or a droop check that trips only where the DAC leaves 0.1%. Neither lies in the reference core or the DAC, so the row bias_good_disturbance stays pending.
+The step, ripple and slew windows are now judged right at every corner by rejection alone, with the DAC within 0.062%. The 100 mV droop for 200 ns is misjudged at tt, where the DAC output stays within 0.1% (0.093%) while the droop comparator pulls bias_good low. At the other corners it leaves 0.1% by 10 to 40%. Each edge of the droop is twice a 50 mV step, so the droop moves the DAC about twice as far as the step. With the step met, the droop therefore lands near 0.1%, and further rejection would move it below 0.1% at every corner. The droop reaches 1.70 V, below the supply range, but the testbench judges it like the windows inside the range. The remaining window needs a decision on how that droop is judged, or a droop check that trips only where the DAC leaves 0.1%. Neither lies in the reference core or the DAC, so the row bias_good_disturbance stays pending.
 
 The figures are from the supply_disturb and supply_fall testbenches on the schematic.
