@@ -108,15 +108,13 @@ xcprd prd  avss sky130_fd_pr__cap_mim_m3_1 w=2 l=2                              
 * ----------------------------------------------------------------------------
 * Four conditions must hold together: st is low, the supply detector reads
 * avdd above its threshold, avdd is not in a droop, and the DAC's 24-unit
-* copy (isense) sinks more than about half of its share of iref_ramp. While they hold, a copy of the
-* core current charges xctim, and a failed condition discharges it at once.
-* bias_good rises when the timer has passed and quiet is high, and then
-* holds without quiet until a condition fails.
+* copy (isense) sinks more than about half of its share of iref_ramp. While
+* they hold, a copy of the core current charges xctim, and a failed condition
+* discharges it at once. bias_good rises when the timer has passed.
 *
 * The supply detector takes its threshold from a bandgap comparison of two
 * substrate PNP branches fed from avdd, so it needs no current from the core
-* that it guards. quiet is low while avdd still rises, because a slow supply
-* ramp passes every level check while the ramp current still follows avdd.
+* that it guards.
 
 * gate line against the reference
 xmt1  mt   vp   avdd avdd sky130_fd_pr__pfet_01v8     w=0.42 l=6.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.058 of xpr1, half of the 24-unit share
@@ -127,9 +125,9 @@ xmtc  isense vp mt   avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 * xrdh is shorted while the supply reads good, which lowers the falling
 * threshold by about 35 mV. xdh is wide so that its on-resistance stays
 * small against xrdh at ss and -20 C.
-xrdu  avdd dtop avss      sky130_fd_pr__res_high_po w=0.35 l=140                                     $ sets the rising threshold near 1.65 V
+xrdu  avdd dtop avss      sky130_fd_pr__res_high_po w=0.35 l=128                                     $ sets the rising threshold near 1.61 V
 xrdh  dtop dtap avss      sky130_fd_pr__res_high_po w=0.35 l=10
-xrdl  dtap avss avss      sky130_fd_pr__res_high_po w=0.35 l=395
+xrdl  dtap avss avss      sky130_fd_pr__res_high_po w=0.35 l=407
 xdh   dtop low_supply dtap avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PNP branches, 1 to 8, 1 uA each at the trip
@@ -202,32 +200,15 @@ xiok2 ok_b  ok    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xtim  tsrc  vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L of an eighth of xp2, small gate
 xton  tim   ok_b  tsrc  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrst tim   ok_b  avss  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF, passes 0.2 to 0.46 us after the conditions hold
-
-* supply slew
-* xcsl feeds C dV/dt into xsld, and xslm sinks ten times that against a
-* copy of the core current, so the check trips above about 45 nA, half of
-* what a 20 us ramp gives. After the supply stops, the diode current decays
-* as C n VT / t, so quiet rises about C n VT (1/I_th - 1/I_ramp) later,
-* 0.1 to 0.8 us after a 20 us ramp and 0.7 to 1.7 us after a 1 us ramp.
-xcsl  slew  avdd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF
-xsld  slew  slew  avss  avss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xslm  quiet slew  avss  avss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xslp  quiet vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.45 uA
+xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=29 l=29                                          $ 1.75 pF, passes 0.36 to 0.77 us after the conditions hold
 
 * output, full avdd swing
-* bias_good is fed back beside quiet, so that once it is high only a failed
-* condition pulls it low. The quiet inputs are long to limit the crowbar
-* current while quiet rises slowly. The output stage is long so that
-* bias_good rises in about 10 ns into 20 fF. With a 1 ns edge the charge
-* drawn through the supply source kicked the DAC output by 0.7% for 1 ns.
-xib1  bg_b  tim   nand  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xib5  nand  quiet avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xib7  nand  bias_good avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The output stage is long so that bias_good rises in about 10 ns into
+* 20 fF. With a 1 ns edge the charge drawn through the supply source kicked
+* the DAC output by 0.7% for 1 ns.
+xib1  bg_b  tim   avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xib2  bg_b  tim   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xib6  bg_b  quiet hold  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xib8  hold  bias_good avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xib3  bias_good bg_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow edge, see the note below
+xib3  bias_good bg_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow edge
 xib4  bias_good bg_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends cgm_reference
