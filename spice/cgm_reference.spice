@@ -122,12 +122,13 @@ xmt2  mt   pc   avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.4 ad=0.12 as=0.
 xmtc  isense vp mt   avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * supply divider, Thevenin source of the two branches
-* xrdh is shorted while the supply reads good, which lowers the falling
-* threshold by about 35 mV. xdh is wide so that its on-resistance stays
-* small against xrdh at ss and -20 C.
-xrdu  avdd dtop avss      sky130_fd_pr__res_high_po w=0.35 l=128                                     $ sets the rising threshold near 1.61 V
-xrdh  dtop dtap avss      sky130_fd_pr__res_high_po w=0.35 l=10
-xrdl  dtap avss avss      sky130_fd_pr__res_high_po w=0.35 l=407
+* xrdh is shorted while the supply reads good, which gives the hysteresis.
+* It is short because the timer must start within about 0.1 us of the DAC's
+* own 0.1% point on a 20 us ramp, while the falling threshold must stay above
+* the supply at which the DAC output is 1% low.
+xrdu  avdd dtop avss      sky130_fd_pr__res_high_po w=0.35 l=136                                     $ sets the rising threshold near 1.61 V
+xrdh  dtop dtap avss      sky130_fd_pr__res_high_po w=0.35 l=3
+xrdl  dtap avss avss      sky130_fd_pr__res_high_po w=0.35 l=406
 xdh   dtop low_supply dtap avdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PNP branches, 1 to 8, 1 uA each at the trip
@@ -197,10 +198,11 @@ xiok1 ok_b  ok    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xiok2 ok_b  ok    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * timer
-xtim  tsrc  vp    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L of an eighth of xp2, small gate
+xtim1 tsrc  vp    avdd  avdd sky130_fd_pr__pfet_01v8     w=0.42 l=2.2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PTAT and CTAT shares as in xpr1 and xpr2
+xtim2 tsrc  pc    avdd  avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xton  tim   ok_b  tsrc  avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrst tim   ok_b  avss  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=29 l=29                                          $ 1.75 pF, passes 0.36 to 0.77 us after the conditions hold
+xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF, passes 0.38 to 0.63 us after the conditions hold
 
 * output, full avdd swing
 * The output stage is long so that bias_good rises in about 10 ns into
