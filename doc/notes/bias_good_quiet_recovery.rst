@@ -129,3 +129,156 @@ The table gives bg_after_dac_us of the first cut and the timer's own time (bias_
 Five cases miss. Two causes remain. The RC timer spreads from 0.33 to 0.61 us, about as widely as the 0.5 us window, while the time from the conditions to the DAC's 0.1% point after a 1 us ramp spreads only from 0.22 to 0.42 us. After a 20 us ramp quiet still recovers 0.3 to 0.9 us after the supply stops (0.9 us at ss_cold), so the clamp recovers far more slowly than C n VT / (6 I_th) predicts. The slow transition of quiet through the restless gate's threshold and the gate capacitance of the two 25 um mirrors on the slew node were seen, but their share was not measured. With a 20 us ramp the condition gate's rising edge also kicks the DAC output by up to 1.3% for about 1 ns through the isense node, and that kick then marks the DAC's 0.1% point, so the 20 us figures at most corners equal the timer's time.
 
 After a 1 us ramp the DAC output passes 50% and 99% of its final value within 0.09 to 0.20 us of each other and then takes another 0.06 to 0.46 us to come within 0.1%. Most of the spread lies below 1%, so a threshold of the isense condition nearer the full current would narrow it little. It was not tried.
+
+5 Slew check removed, ramp-current timer
+----------------------------------------
+
+Since the supply-rejection repair of the reference and trim DAC (cbbf85b and 7d971e0), the DAC output no longer reads high while avdd rises. On a 20 us ramp it comes within 0.1% while avdd is still rising and then stays within 0.1% at every corner, so the reason for the slew check is gone. With the check in place, bias_good waited for the detector's rising threshold (about 1.66 V on the ramp) and then for quiet to recover after the ramp stopped, 3.01 us after the DAC's 0.1% point at tt and 3.34 us at ff_hot.
+
+Two mechanisms set the supply at which the DAC comes within 0.1% on a 20 us ramp. They were read from the startup testbench with internal nodes saved.
+
+- At tt, ff_hot and ff_hot_highrc the DAC is on from about 1.46 V, and its error then decays with the headroom of the core's NMOS cascode xcn. At the 0.1% point vp sits only 53 mV (tt) and 73 mV (ff_hot) above n2d, against 267 mV once the supply is at 1.8 V, and n2d is 10 to 11 mV below its final value.
+- At ss_cold and ss_cold_lowrc the DAC's cascode bias (vcasc) is still held 0.6 V low by the boost path at 1.60 V, so the DAC output stays 90 to 95% low until the bias snaps up at about 1.65 V. The output overshoots and settles within 0.1% about 0.35 us later. The isense condition passes at the snap.
+
+The table gives the supply at the DAC's 0.1% point on a 20 us ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - DAC within 0.1% (V)
+     - Set by
+   * - tt
+     - 1.572
+     - xcn headroom
+   * - ss_cold
+     - 1.693
+     - vcasc start
+   * - ff_hot
+     - 1.593
+     - xcn headroom
+   * - ss_cold_lowrc
+     - 1.669
+     - vcasc start
+   * - ff_hot_highrc
+     - 1.523
+     - xcn headroom
+
+The point moves by 170 mV over the five corners.
+
+The repair has three parts:
+
+- The slew check, its capacitor and the quiet input of the output gate are removed, so bias_good rises when the timer passes.
+- The timer is charged by copies of the PTAT and CTAT shares of the ramp current (xtim1 from vp, xtim2 from pc) in place of a copy of the core current, and keeps its 1 pF. After a 1 us ramp the DAC comes within 0.1% 0.24 (tt) to 0.37 us (ff_hot_highrc) after the conditions hold. The core-current copy passed after 0.21 us at ff_hot and 0.44 us at ss_cold, a spread of 2.1, and the new timer passes after 0.38 us (ff_hot) to 0.63 us (ss_cold), a spread of 1.7.
+- xrdh is cut from l = 10 to l = 3 and the divider recentred (xrdu l = 136, xrdl l = 406). On the ramp the detector reads good at 1.60 V (ff_hot) and 1.61 V (tt), 50 to 60 mV lower than before, while bias_good still falls 31 to 92 mV above the DAC's 1% point at 15 mV/us.
+
+A first cut (fbbcf09) kept the core-current timer with 1.75 pF and lowered the divider by 3% without cutting xrdh. It met the row at 1 us everywhere, but at ff_hot bias_good fell only 0.8 mV above the DAC's 1% point, and at ss_cold the 0.77 us timer let the recovery from the 100 mV droop of the supply_disturb testbench (window D) run into window E, which then counted as misjudged.
+
+The table gives bg_after_dac_us in us from the startup testbench on the schematic, at commit 6042b8e. The last column gives the figure against the DAC's own 0.1% point, ignoring a kick of 0.09 to 0.16% that the condition gate's rising edge couples into the DAC output for under 20 ns. At tt the testbench takes that kick as the 0.1% point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tramp = 1u
+     - tramp = 20u
+     - 20u, own point
+   * - tt
+     - 0.285
+     - 0.493
+     - 0.905
+   * - ss_cold
+     - 0.316
+     - 0.175
+     - 0.175
+   * - ff_hot
+     - 0.077
+     - 0.357
+     - 0.429
+   * - ss_cold_lowrc
+     - 0.119
+     - 0.051
+     - 0.051
+   * - ff_hot_highrc
+     - 0.239
+     - 1.452
+     - 1.467
+   * - ff, 85 C, 1.71 V
+     - 0.146
+     - 0.370
+     -
+   * - ff, -20 C, 1.89 V
+     - 0.126
+     - -0.373
+     -
+   * - ss, 85 C, 1.71 V
+     - 0.405
+     - 1.644
+     -
+   * - tt, -20 C
+     - 0.205
+     - 0.350
+     -
+   * - tt, 85 C
+     - 0.283
+     - 0.526
+     -
+
+Every 1 us case holds. Five 20 us cases miss, tt among them once the kick is set aside. Each miss has one of two causes.
+
+- At ff_hot_highrc, ss at 85 C and tt at 85 C the DAC comes within 0.1% at 1.52 to 1.57 V, while the detector reads good only near 1.60 V and the timer then adds 0.4 to 0.6 us. A detector that is a ratio of resistors has the same threshold at ff_hot and ff_hot_highrc. At ff_hot the DAC output is 1% low at 1.510 V on a falling supply, so the falling threshold must stay above 1.510 V. At ff_hot_highrc the timer must pass at least 0.37 us after the conditions hold (1 us ramp), so on a 20 us ramp the detector must read good by 1.523 + (0.5 - 0.37) x 0.0855 = 1.534 V. That leaves 24 mV for hysteresis and for the detector's lag on both slopes, against 58 mV measured at ff_hot (rising 1.600 V on the ramp, bias_good falling at 1.5415 V). A replica of the xcn headroom can only hold bias_good back, so it cannot close this gap. A level check whose threshold follows the resistor corner, or a timer that the level check does not restart, would be needed, and the second conflicts with X5.
+- At ff and -20 C with 1.89 V the DAC output comes within 0.1% at 17.0 us and then drifts back to -0.101% at 17.87 us while avdd still rises, so bias_good rises 0.37 us before the DAC's last 0.1% point. The error left by the rising supply is therefore about 0.1% at this crossing, and the slew check was not yet redundant there.
+
+The table gives the supply_fall testbench figures in mV at commit 6042b8e. The rows ask for at least 0 mV, and bias_good rose falsely in no case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - slow_fall_margin_mv
+     - fast_fall_margin_mv
+   * - tt
+     - 73.5
+     - 249.9
+   * - ss_cold
+     - 91.6
+     - 239.9
+   * - ff_hot
+     - 31.5
+     - 234.8
+   * - ss_cold_lowrc
+     - 49.7
+     - 174.9
+   * - ff_hot_highrc
+     - 84.1
+     - 319.9
+
+In the supply_disturb testbench every ripple power-up raised bias_good once and kept it. The table gives the misjudged windows at commit 6042b8e, and on 77833c6 where that was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - 6042b8e
+     - 77833c6
+   * - tt
+     - 0
+     - 1 (D)
+   * - ss_cold
+     - 1 (E)
+     - 1 (D)
+   * - ff_hot
+     - 0
+     -
+   * - ss_cold_lowrc
+     - 0
+     -
+   * - ff_hot_highrc
+     - 1 (E)
+     - 1 (D)
+
+In window D (the 100 mV droop for 200 ns) bias_good falls at every corner. The DAC output now moves by 0.10 to 0.25% in that window (0.14% at tt), against 0.09 to 0.10% on 77833c6, so the fall is now right. The extra movement probably comes from the timer copies on vp and pc, whose drains switch with the condition gate, but that was not isolated and is itself a disturbance of the DAC output. The timer then passes 0.56 to 0.63 us after the droop ends, and window E starts 0.58 us after it, so bias_good is still low at the start of window E with the DAC output within 0.05%.
+
+Mismatch was not run. The 20 us figures rest on the detector's threshold, whose offset was estimated at tens of millivolts in the note "Bias-good supply check gives up on a collapsing supply", so they hold no margin for it. With the first trial now falling while avdd still rises, ramp_current_settling reads -0.038% at tt and -0.053% at ff and -20 C after a 20 us ramp, against -0.004% before.
+
+The figures are from the startup, supply_fall and supply_disturb testbenches on the schematic. The own-point column and the internal edges come from a copy of the startup deck that also saved internal nodes.
