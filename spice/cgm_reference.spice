@@ -119,8 +119,8 @@ xcprd prd  avss avss avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24
 * that it guards.
 
 * gate line against the reference
-xmt1  mt   vp   avdd avdd sky130_fd_pr__pfet_01v8     w=0.42 l=6.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.058 of xpr1, half of the 24-unit share
-xmt2  mt   pc   avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.058 of xpr2
+xmt1  mt   vp   avdd avdd sky130_fd_pr__pfet_01v8     w=0.42 l=6.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.066 of xpr1
+xmt2  mt   pc   avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.4 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L 0.052 of xpr2, with xmt1 about half of the 24-unit share
 xmtc  isense vp mt   avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * supply divider, Thevenin source of the two branches
