@@ -108,11 +108,12 @@ xcprd prd  avss avss avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24
 * ----------------------------------------------------------------------------
 * Bias good
 * ----------------------------------------------------------------------------
-* Four conditions must hold together: st is low, the supply detector reads
-* avdd above its threshold, avdd is not in a droop, and the DAC's 24-unit
-* copy (isense) sinks more than about half of its share of iref_ramp. While
-* they hold, a copy of the core current charges xctim, and a failed condition
-* discharges it at once. bias_good rises when the timer has passed.
+* Three conditions must hold together: st is low, the supply detector reads
+* avdd above its threshold, and the DAC's 24-unit copy (isense) sinks more
+* than about half of its share of iref_ramp. While they hold, copies of the
+* ramp current's shares charge xctim, and a failed condition discharges it
+* at once. bias_good is high when the timer has passed and avdd is not in a
+* droop.
 *
 * The supply detector takes its threshold from a bandgap comparison of two
 * substrate PNP branches fed from avdd, so it needs no current from the core
@@ -190,12 +191,10 @@ xfi2  droop fout avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 * any condition failed
 xnr1  ok_n1 st    avdd  avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr2  ok_n2 isense ok_n1 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnr3  ok_n3 low_supply ok_n2 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnr7  ok    droop ok_n3 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnr3  ok    low_supply ok_n2 avdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xnr4  ok    st    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr5  ok    isense avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnr6  ok    low_supply avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnr8  ok    droop avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xiok1 ok_b  ok    avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xiok2 ok_b  ok    avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -207,11 +206,18 @@ xtrst tim   ok_b  avss  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xctim tim   avss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF, passes 0.38 to 0.63 us after the conditions hold
 
 * output, full avdd swing
+* A droop holds bias_good low only while it lasts and leaves the timer
+* running, because the DAC output recovers within about 0.1 us of a short
+* droop, while a restarted timer kept bias_good low for 0.6 us after it.
 * The output stage is long so that bias_good rises in about 10 ns into
 * 20 fF. With a 1 ns edge the charge drawn through the supply source kicked
 * the DAC output by 0.7% for 1 ns.
-xib1  bg_b  tim   avss  avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfi3  steady droop avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfi4  steady droop avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xib1  bg_b  tim   nand  avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xib5  nand  steady avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xib2  bg_b  tim   avdd  avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xib6  bg_b  steady avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xib3  bias_good bg_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow edge
 xib4  bias_good bg_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
