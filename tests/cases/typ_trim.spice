@@ -1,7 +1,7 @@
 * ============================================================================
 * typ_trim.spice: trim code for the typ bench, written by make calib
 * ============================================================================
-* code 59, from make calib at tt, 1.8 V, 27 C on 2026-12-23
+* code 59, from make calib at tt, 1.8 V, 27 C on 2026-12-24
 vti6 trim_in6 0 0
 vti5 trim_in5 0 {dvdd}
 vti4 trim_in4 0 {dvdd}
