@@ -54,10 +54,6 @@ vstb   steer_b 0  0
 xdac   avdd 0 iref_ramp trim6 trim5 trim4 trim3 trim2 trim1 trim0 half steer steer_b
 + isum vbot dac_sense trim_dac
 
-* KLU in place of the default sparse solver saves a quarter of the CPU
-* time of the 129 operating points, with the same figures.
-.option klu
-
 .control
 set num_threads=1
 
