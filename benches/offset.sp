@@ -3,7 +3,7 @@ offset: residual comparator offset after auto-zero
 * offset.sp: residual comparator offset after auto-zero
 * ============================================================================
 * Zero signal: the integrator holds its start level and vin is bisected to
-* the flip in eight runs of 200 ns over +-5 mV. The result is exact to
+* the flip in eight runs of 130 ns over +-5 mV. The result is exact to
 * 0.04 mV, and a sample whose flip lies outside the bracket fails the run.
 * Top of span: the ramp runs at 4.5 uA into C_f with vin at the centre of
 * code 124, once with the sample's mismatch and once with MC_MM_SWITCH at 0.
@@ -30,12 +30,15 @@ icmp   avdd     ibias_cmp 10u
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------
-* samp falls at 75 ns, rst at 80 ns, az at 85 ns, sel rises at 95 ns and
-* the ramp current starts at 105 ns, as in the controller
-vrs    rst_in  0 pwl(0 {dvdd}  80n {dvdd}  80.1n 0)
-vsm    samp_in 0 pwl(0 {dvdd}  75n {dvdd}  75.1n 0)
-vaz    az_in   0 pwl(0 {dvdd}  85n {dvdd}  85.1n 0)
-vsl    sel_in  0 pwl(0 0       95n 0       95.1n {dvdd})
+* samp falls at 5 ns, rst at 10 ns, az at 15 ns, sel rises at 25 ns and
+* the ramp current starts at 35 ns, as in the controller. The operating
+* point is already the settled sample phase, so a longer sample phase only
+* adds run time (89 of the 90 samples printed the same figures with samp
+* falling at 75 ns, and one moved its top residual by 0.002 mV).
+vrs    rst_in  0 pwl(0 {dvdd}  10n {dvdd}  10.1n 0)
+vsm    samp_in 0 pwl(0 {dvdd}  5n  {dvdd}  5.1n  0)
+vaz    az_in   0 pwl(0 {dvdd}  15n {dvdd}  15.1n 0)
+vsl    sel_in  0 pwl(0 0       25n 0       25.1n {dvdd})
 xdrst  dvdd 0 rst_in  rst  rst_b  switch_driver
 xdsmp  dvdd 0 samp_in samp samp_b switch_driver
 xdaz   dvdd 0 az_in   az   az_b   switch_driver
@@ -45,7 +48,7 @@ xdsel  dvdd 0 sel_in  sel  sel_b  switch_driver
 * Ramp and channel
 * ----------------------------------------------------------------------------
 xint   avdd 0 vbot isum ramp ramp rst rst_b ibias_ota ramp_integrator
-isnk   isum 0 pwl(0 0 105n 0 105.5n {isink})
+isnk   isum 0 pwl(0 0 35n 0 35.5n {isink})
 xch    avdd 0 vin vbot ramp ibias_cmp trip samp samp_b az az_b sel sel_b channel
 
 * other four channels and bus wiring, trip wire and logic input
@@ -69,11 +72,11 @@ while k < 8
   let mid = 0.5*($lo + $hi)
   alterparam vsig = $&mid
   reset
-  tran 0.1n 200n
+  tran 0.1n 130n
   let vt = -99
   let vs = -99
-  meas tran vt find v(trip) at=195n
-  meas tran vs find v(avdd) at=195n
+  meas tran vt find v(trip) at=125n
+  meas tran vs find v(avdd) at=125n
   if vt < -1 or vs < 0
     echo "offset: trip measure failed"
     quit 1
@@ -81,8 +84,8 @@ while k < 8
   if k = 0
     let minus = -99
     let plus = -99
-    meas tran minus find v(xch.o1m) at=84n
-    meas tran plus find v(xch.o1p) at=84n
+    meas tran minus find v(xch.o1m) at=14n
+    meas tran plus find v(xch.o1p) at=14n
     if minus < -1 or plus < -1
       echo "offset: stored offset measure failed"
       quit 1
@@ -110,12 +113,12 @@ set zero = $&zero
 alterparam vsig = $vtop
 alterparam isink = 4.5e-6
 reset
-tran 0.1n 540n
+tran 0.1n 470n
 let vs = -99
 let start = -99
 let tm = -1
-meas tran vs find v(avdd) at=104n
-meas tran start find v(ramp) at=104n
+meas tran vs find v(avdd) at=34n
+meas tran start find v(ramp) at=34n
 let vh = 0.5*vs
 meas tran tm when v(trip)=$&vh rise=1
 if tm < 0 or vs < 0 or start < 0
@@ -134,12 +137,12 @@ set stepm = $&step
 * same run without mismatch
 alterparam MC_MM_SWITCH = 0
 reset
-tran 0.1n 540n
+tran 0.1n 470n
 let vs = -99
 let start = -99
 let tn = -1
-meas tran vs find v(avdd) at=104n
-meas tran start find v(ramp) at=104n
+meas tran vs find v(avdd) at=34n
+meas tran start find v(ramp) at=34n
 let vh = 0.5*vs
 meas tran tn when v(trip)=$&vh rise=1
 if tn < 0 or vs < 0 or start < 0
