@@ -93,7 +93,7 @@ xctrl dvdd 0 clk rst_n bias_good start trim_load
 + code6 code5 code4 code3 code2 code1 code0 rowramp_ctrl_cosim
 
 * KLU in place of the default sparse solver cuts a run's CPU time by a
-* third on this 5000-equation netlist, with the same figures.
+* fifth to a third on this 5000-equation netlist, with the same figures.
 .option klu
 
 .control

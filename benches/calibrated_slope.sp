@@ -85,7 +85,7 @@ xcore avdd 0 dvdd 0 vin0 vin1 vin2 vin3 vcal vbot
 .nodeset v(xcore.dac_sense)=0.03 v(bias_good)={vdd}
 
 * KLU in place of the default sparse solver cuts a run's CPU time by a
-* third on this 5000-equation netlist, with the same figures.
+* fifth to a third on this 5000-equation netlist, with the same figures.
 .option klu
 
 .control

@@ -38,9 +38,17 @@ whole circuit at 1.71 V, 1320 ns (supply)       132.3 s   83.8 s
 ramp testbench, three transients                209.0 s   163.2 s
 =============================================== ========= ======
 
-The short run's slope, lag, held level, trip and decision times agree to
-within 1e-8 relative, and the whole-circuit run reads the same reference
-and pattern codes, with effective inputs within 1e-4 LSB.
+With other simulations sharing the machine the saving was smaller: the
+decks of the calibrated testbench at tt took 282 s against 216 s, and the
+ramp testbench at ff_hot_highrc 178.5 s against 149.2 s. The short run's
+slope, lag, held level, trip and decision times agree to within 1e-8
+relative, and the whole-circuit run reads the same reference and pattern
+codes, with effective inputs within 1e-4 LSB. Over the five corners the
+calibrated, supply and ramp testbenches printed the same figures, except
+line_shift_mv of the ramp at tt (-0.004929 against -0.004928 mV). The model
+testbench moved four figures in their last printed digit (slope_unit_mv_per_us
+at tt and ss_cold_lowrc, ramp_lag_ns, decision_delay_ns and start_offset_ns
+at ss_cold_lowrc, by 0.0001 ns at most).
 
 The offset testbench starts its sequence 70 ns earlier (samp falls at 5 ns)
 and stops its runs 70 ns earlier, with every read moved by the same time.
