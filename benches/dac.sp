@@ -54,6 +54,11 @@ vstb   steer_b 0  0
 xdac   avdd 0 iref_ramp trim6 trim5 trim4 trim3 trim2 trim1 trim0 half steer steer_b
 + isum vbot dac_sense trim_dac
 
+* Each operating point starts from zero. Allowed 1000 Newton iterations,
+* every code converges without gmin stepping, and KLU then halves the CPU
+* time of a sample. Both leave the figures unchanged.
+.option itl1=1000 klu
+
 .control
 set num_threads=1
 
