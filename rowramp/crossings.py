@@ -81,9 +81,11 @@ def missed_rows(status, pending):
 def used_settings(bench, settings, config=CONFIG):
     """The settings that the bench can take.
 
-    signoff refuses a setting that a deck never uses, and the supply decks
-    of the reference have no logic supply, so a deck gets only the
-    parameters it names in braces. A command bench gets every setting.
+    signoff refuses a supply setting that a deck never uses, and the supply
+    decks of the reference have no logic supply, so a deck gets only the
+    parameters it names in braces. The temperature reaches every deck
+    through the corner's header, so it is always passed, and a command
+    bench gets every setting.
     """
     with open(config, "rb") as handle:
         benches = {entry["name"]: entry for entry in tomllib.load(handle).get("bench", [])}
@@ -95,7 +97,7 @@ def used_settings(bench, settings, config=CONFIG):
     with open(deck) as handle:
         text = handle.read()
     return tuple(setting for setting in settings
-                 if re.search(r"\{[^}]*\b" + re.escape(setting.split("=")[0]) + r"\b", text))
+                 if setting.split("=")[0] == "temp" or re.search(r"\{[^}]*\b" + re.escape(setting.split("=")[0]) + r"\b", text))
 
 
 def run_one(crossing, bench, out_root, pending):

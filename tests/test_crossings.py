@@ -68,3 +68,5 @@ def test_deck_gets_only_the_parameters_it_names(tmp_path):
     assert used_settings("script", settings, config) == settings
     with pytest.raises(SimulationError):
         used_settings("missing", settings, config)
+    assert used_settings("without", ("temp=85",), config) == ("temp=85",)
+    assert used_settings("without", ("dvdd=1.71", "temp=-20"), config) == ("temp=-20",)
