@@ -404,31 +404,37 @@ schematic, with the ramp integrator extracted, unless a record is named.
      - At the ss, 85 C, 1.71 V crossing bias_good rose 4.88 us after the
        start of a 1 us supply ramp, because the slew node drained through
        a subthreshold diode alone, so calibration ended near 8.6 us.
-     - The slew check's threshold is half of what a 20 us ramp gives, and
-       bias_good holds itself once high. bias_good then rises 2.15 us after
-       the start of the ramp at that crossing. The rise still follows the
-       slew node's recovery, whose spread over the corners is about as
-       wide as the 0.5 us window of the row, so the row stays open.
-     - project row bias_good_delay (pending): 0.351/0.378, 0.336/0.503,
-       0.396/0.158, 0.091/0.044 and 0.494/0.439 us after the DAC's 0.1%
-       point with 1 us and 20 us ramps at the five corners;
-       ramp_current_settling within 0.011%; make powerup at that crossing
+     - The slew check is gone, since the reference and DAC now follow a
+       rising supply within 0.1% (X5). The timer is charged by copies of
+       the ramp current's two shares and passes 0.38 to 0.63 us after the
+       conditions hold; the supply detector reads good near 1.61 V. The
+       row stays open: on a 20 us ramp the DAC's 0.1% point lies about
+       0.2 V below the final supply, which no fixed threshold can follow
+       (note "Bias-good waits microseconds for the slew check").
+     - project row bias_good_delay (pending): 0.257/0.474, 0.279/0.140,
+       0.065/-0.392, 0.094/0.032 and 0.217/1.449 us with 1 us and 20 us
+       ramps at the five corners on c541be9; ramp_current_settling within
+       0.059%; make powerup at that crossing on b14f6f4: cal_done 6.04 us
    * - X5, Q5
      - serious
      - On a slowly falling supply at ss_cold bias_good rose again at
        1.352 V with the DAC output 19.6% low, because the level threshold
-       was avdd less a copy of the guarded current times R.
+       was avdd less a copy of the guarded current times R. The DAC output
+       also moved 0.6 to 0.9% on a 50 mV step with bias_good high.
      - A bandgap comparator of two substrate PNP branches on a divider of
-       avdd, with about 35 mV of hysteresis, takes no current from the
-       core and reads a failed supply when its mirror runs out of
-       headroom. A droop comparator against a filtered divider catches a
-       fast fall. Any failed check discharges the timer.
-     - project rows bias_good_slow_fall (40 to 86 mV of margin),
-       bias_good_fast_fall (35 to 95 mV), bias_good_false_rises (0) and
-       bias_good_ripple_startup (0) at the five corners;
-       bias_good_disturbance (pending, 3 to 4 windows misjudged, note
-       "DAC output moves with supply disturbances that bias_good cannot
-       see")
+       avdd, with hysteresis, takes no current from the core and reads a
+       failed supply when its mirror runs out of headroom. A droop
+       comparator against a filtered divider holds bias_good low while a
+       droop lasts. A capacitor from vp to avdd, smaller cascode drains
+       balanced by off NMOS drains, and a filtered supply for the DAC's
+       switch drivers cut the DAC's transient supply sensitivity about
+       tenfold (notes "Supply edges pass through the reference and the DAC
+       drivers" and "DAC output moves with supply disturbances that bias_good
+       cannot see").
+     - project rows bias_good_slow_fall (32 to 92 mV of margin),
+       bias_good_fast_fall (185 to 320 mV), bias_good_false_rises (0),
+       bias_good_ripple_startup (0) and bias_good_disturbance (0 windows
+       misjudged) at the five corners on c541be9
    * - X6, Q1
      - serious
      - CI spent 540 CPU-minutes on a reviewer's machine, 66 times one typ

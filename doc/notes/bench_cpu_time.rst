@@ -62,7 +62,7 @@ tt moved its top residual from 0.1843 to 0.1863 mV, and a sample costs about
 KLU in the dac testbench made sample 1 faster (13.1 to 10.1 s), but sent
 other samples into true gmin stepping at every code (sample 24 at tt took
 185 s against 16 s), and samples 3 and 30 moved their steps by up to
-0.004 units. The dac testbench keeps the default solver. The offset deck
+0.004 units, so the dac testbench kept the default solver. It later took KLU together with a limit of 1000 Newton iterations, after the filtered driver supply of the DAC made every code fall back to gmin stepping (note "DAC testbench: gmin stepping at every code"). The offset deck
 has about 640 equations and gains nothing from KLU.
 
 A DC sweep over the DAC codes, with the trim bits decoded from one swept

@@ -91,4 +91,61 @@ The false rises and the fast fall are fixed (notes "Bias-good supply detector re
 
 The step, ripple and slew windows are now judged right at every corner by rejection alone, with the DAC within 0.062%. The 100 mV droop for 200 ns is misjudged at tt, where the DAC output stays within 0.1% (0.093%) while the droop comparator pulls bias_good low. At the other corners it leaves 0.1% by 10 to 40%. Each edge of the droop is twice a 50 mV step, so the droop moves the DAC about twice as far as the step. With the step met, the droop therefore lands near 0.1%, and further rejection would move it below 0.1% at every corner. The droop reaches 1.70 V, below the supply range, but the testbench judges it like the windows inside the range. The remaining window needs a decision on how that droop is judged, or a droop check that trips only where the DAC leaves 0.1%. Neither lies in the reference core or the DAC, so the row bias_good_disturbance stays pending.
 
+With the bias-good repair of the note "Bias-good waits microseconds for the slew check" (timer copies of the ramp current on vp and pc) the droop moved the DAC further, past 0.1% at every corner, but a droop discharged the timer, so bias_good stayed low 0.56 to 0.63 us after the droop and into the slew window at ss_cold and ff_hot_highrc. A droop now holds bias_good low only while the droop comparator reads it and leaves the timer running (c541be9), because the DAC output recovers within about 0.1 us of a short droop. The table gives the supply_disturb testbench on c541be9. No window is misjudged at any corner, and every ripple power-up raises bias_good once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Disturbance
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_lowrc
+     - ff_hot_highrc
+     - bias_good
+   * - 50 mV step up and down
+     - 0.083%
+     - 0.086%
+     - 0.071%
+     - 0.087%
+     - 0.068%
+     - high
+   * - 30 mV at 10 MHz
+     - 0.038%
+     - 0.042%
+     - 0.035%
+     - 0.039%
+     - 0.042%
+     - high
+   * - 30 mV at 100 MHz
+     - 0.027%
+     - 0.004%
+     - 0.029%
+     - 0.047%
+     - 0.026%
+     - high
+   * - 100 mV droop for 200 ns
+     - 0.127%
+     - 0.138%
+     - 0.151%
+     - 0.160%
+     - 0.178%
+     - low
+   * - 1.80 to 1.89 V in 5 us and back in 2 us
+     - 0.041%
+     - 0.047%
+     - 0.036%
+     - 0.048%
+     - 0.037%
+     - high
+   * - 300 mV droop for 500 ns
+     - 2.2%
+     - 2.6%
+     - 2.6%
+     - 5.9%
+     - 1.3%
+     - low
+
+The step window now holds the least margin, 0.068 to 0.087% against 0.1%, up from 0.043 to 0.062% on cda0df9, which the timer copies on vp and pc probably cause. That was not isolated.
+
 The figures are from the supply_disturb and supply_fall testbenches on the schematic.

@@ -48,3 +48,8 @@ does not change (0 to 0.4 in steps of 0.1 took 149 iterations a point),
 and with the extra source the cold operating point needs about 150
 iterations, so it falls back to gmin stepping at the default limit of 100.
 The op loop with its 68 iterations a code stays.
+
+4 Filtered driver supply
+------------------------
+
+The DAC's switch drivers now run from a supply filtered by 75 kohm and 2 pF (note "Supply edges pass through the reference and the DAC drivers"). In the dac testbench on 77a564d every one of the 130 operating points of sample 1 at tt again needed gmin stepping, 77 of them true gmin stepping, and the first 16 samples took about 200 s of CPU each under load. A copy of the deck with the drivers on avdd converged by Newton iteration alone, so the high-impedance logic supply is the cause. Newton iteration from zero does converge there, but needs more than the default 100 iterations. The deck now allows 1000 (itl1) and selects KLU. The 30 samples at tt then took 1233 CPU-s in all with three runs in parallel, no true gmin stepping, and printed the same figures as the 16 samples that finished before (one sample differed in the sixth digit of its residual). A DC sweep over the codes with the same options printed the same figures but took 1588 CPU-s, so the op loop stays.

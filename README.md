@@ -64,15 +64,15 @@ bias_lost set.
 
 Inside the macro the reference raises bias_good (avdd domain) once it has
 started, the trim DAC's gate line carries most of its current, a bandgap
-supply detector reads avdd above its rising threshold (about 1.65 V), the
-supply has stopped rising and an analog timer has run. Once high,
-bias_good ignores the slew check and falls only when a condition fails,
-for example avdd below the falling threshold (1.57 to 1.65 V over the
-corners) or more than about 63 mV below its own mean of the last 0.5 us,
-which catches a fall at 1 V/us before the DAC output is 1% off. It then
-waits for the whole sequence again. The controller synchronises
-bias_good, counts 16 clock cycles while it stays high and only then
-starts the search or verifies a loaded trim, whether the trim is
+supply detector reads avdd above its rising threshold (about 1.61 V), and
+an analog timer has then run for 0.38 to 0.63 us. bias_good falls when a
+condition fails, for example avdd below the falling threshold (1.54 to
+1.60 V over the corners), and then waits for the whole sequence again. A
+droop of avdd more than about 63 mV below its own mean of the last 0.5 us
+holds bias_good low while it lasts, without restarting the timer, which
+catches a fall at 1 V/us before the DAC output is 1% off. The controller
+synchronises bias_good, counts 16 clock cycles while it stays high and
+only then starts the search or verifies a loaded trim, whether the trim is
 searched, strapped high through reset or loaded during the wait. The DAC
 already carries the code of that first conversion during the count (trim
 64 with the half-unit cell off for the search). A fall of bias_good clears
@@ -94,11 +94,13 @@ code pins read 0, as an empty strip would, and bias_lost reads 1.
 The board must ramp avdd and dvdd monotonically from 0 V into their range
 in 1 to 20 us, and keep avdd within 1.71 to 1.89 V with no more than 30 mV
 of ripple. rst_n may be released at any time, before or after the supplies
-are in range, because the controller waits for bias_good. bias_good falls
-on a droop of 100 mV, but it does not flag a 50 mV step or 30 mV of
-ripple, although the DAC output then moves by up to 0.8% (note "DAC
-output moves with supply disturbances that bias_good cannot see"), so the
-board must keep avdd free of such events while converting.
+are in range, because the controller waits for bias_good. A 50 mV step, 30
+mV of ripple at 10 or 100 MHz, or a slew from 1.80 to 1.89 V in 5 us moves
+the DAC output by at most 0.09% (100 ns mean) and leaves bias_good high,
+while a droop of 100 mV for 200 ns moves it 0.13 to 0.18% and pulls
+bias_good low. After a 20 us supply ramp bias_good can rise up to 0.4 us
+before the DAC output is within 0.1% of its final value, or up to 1.5 us
+after it (row bias_good_delay, listed as unmet).
 
 ### 2.2 Requests and busy
 
