@@ -81,10 +81,6 @@ vmdump ddump vbot 0
 * Run and measure
 * ----------------------------------------------------------------------------
 
-* KLU in place of the default sparse solver, a tenth to a fifth less CPU
-* time with the same figures.
-.option klu
-
 .control
 set num_threads=1
 * Gear integration, because the trapezoidal rule left ringing currents in the

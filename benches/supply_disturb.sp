@@ -68,10 +68,6 @@ vmdump ddump vbot 0
 * window is misjudged when bias_good goes low while the DAC stays within
 * 0.1%, or stays high while the DAC leaves 0.1%.
 
-* KLU in place of the default sparse solver, a tenth to a fifth less CPU
-* time with the same figures.
-.option klu
-
 .control
 set num_threads=1
 option method=gear

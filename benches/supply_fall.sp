@@ -55,10 +55,6 @@ vmdump ddump vbot 0
 * first leaves 1%. A false rise is any rise of bias_good after the first
 * fall, other than the one after the power-up at 60 us.
 
-* KLU in place of the default sparse solver, a tenth to a fifth less CPU
-* time with the same figures.
-.option klu
-
 .control
 set num_threads=1
 option method=gear

@@ -73,3 +73,5 @@ at every code"). The op loop stays.
 A step limit of 500 ps in place of 250 ps saved a quarter of a short run
 and a sixth of a whole-circuit run, but moved trip times by up to 0.022 ns
 (0.009 LSB) and effective inputs by up to 0.004 LSB, so the limits stay.
+
+KLU was also tried in the startup, supply_fall and supply_disturb decks of the reference, where it saved 3 to 6 s a run at tt. In make crossings on bfdfe73 the supply_fall deck with KLU ran for more than 21 minutes without finishing at tt and at ff, both at -20 C, while the same deck with the default solver finished in 25 s at tt and -20 C. Those three decks keep the default solver.
