@@ -282,3 +282,49 @@ In window D (the 100 mV droop for 200 ns) bias_good falls at every corner. The D
 Mismatch was not run. The 20 us figures rest on the detector's threshold, whose offset was estimated at tens of millivolts in the note "Bias-good supply check gives up on a collapsing supply", so they hold no margin for it. With the first trial now falling while avdd still rises, ramp_current_settling reads -0.038% at tt and -0.053% at ff and -20 C after a 20 us ramp, against -0.004% before.
 
 The figures are from the startup, supply_fall and supply_disturb testbenches on the schematic. The own-point column and the internal edges come from a copy of the startup deck that also saved internal nodes.
+
+6 Merged repair and the limit of a supply threshold
+---------------------------------------------------
+
+The circuit of section 5 was merged with the final supply-rejection repair (cda0df9, off NMOS drains balancing the core and the ramp branch), and a droop now holds bias_good low only while it lasts and leaves the timer running (c541be9, note "DAC output moves with supply disturbances that bias_good cannot see"). The table gives bg_after_dac_us in us from the startup testbench on c541be9 at the five corners, and from make crossings on d9859d3 at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tramp = 1u
+     - tramp = 20u
+   * - tt
+     - 0.257
+     - 0.474
+   * - ss_cold
+     - 0.279
+     - 0.140
+   * - ff_hot
+     - 0.065
+     - -0.392
+   * - ss_cold_lowrc
+     - 0.094
+     - 0.032
+   * - ff_hot_highrc
+     - 0.217
+     - 1.449
+   * - ff, 85 C, 1.71 V
+     - 0.177
+     - 0.352
+   * - ff, -20 C, 1.89 V
+     - 0.109
+     - -0.428
+   * - ss, 85 C, 1.71 V
+     - 0.358
+     - 1.588
+   * - tt, -20 C
+     - 0.183
+     - 0.336
+   * - tt, 85 C
+     - 0.261
+     - 0.507
+
+Every 1 us case holds, and five 20 us cases miss. With the supply rejection merged the DAC output at ff_hot comes within 0.1% of its final value only at 17.69 us (1.672 V of 1.89 V), while the detector reads good at 16.94 us (1.60 V) and the timer passes 0.36 us later, so bias_good rises 0.39 us early. At ff_hot_highrc the DAC is within 0.1% at 17.83 us (1.525 V of 1.71 V), the detector reads good at 18.70 us and bias_good rises at 19.28 us. These two points are read from a copy of the startup deck that saved the internal nodes.
+
+The limit is the DC supply sensitivity of the ramp current, 0.35 to 0.45%/V at tt and ff. On a slow ramp the DAC output comes within 0.1% of its final value once avdd is about 0.2 V below the final supply, wherever that final supply lies in the range, and at ss the headroom of the DAC's cascode bias sets the point near 1.69 V instead. The window of 0.5 us is 45 mV of a 20 us ramp, so a bias_good that waits for a supply threshold cannot rise inside it at every final supply. Meeting the row needs a ramp current about four times less sensitive to avdd, so that the headroom knee sets the point at every corner, or a condition that reads the DAC's settling itself. Neither was built, and the row stays listed as unmet with these figures. A bias_good that rises early on a slow ramp leaves the first trial within 0.06% of the final current (ramp_current_settling), and one that rises late delays the calibration.
