@@ -440,12 +440,15 @@ schematic, with the ramp integrator extracted, unless a record is named.
      - CI spent 540 CPU-minutes on a reviewer's machine, 66 times one typ
        run, mostly in the dac bench's 128 cold operating points a sample
        and the supply bench's repeated search.
-     - The dac bench terminates the sense line at both ends, which removes
-       gmin stepping from every code, and saves only its two vectors. The
-       supply bench stops its whole-circuit runs once the pattern has read,
-       the short runs start from a nodeset, and the offset bisection runs
-       eight steps over +-5 mV. Every printed figure stayed the same.
-     - clean-clone CI on 1bbfae9: 200.9 CPU-minutes and 28.7 minutes wall
-       against 225.2 and 36.1 on e76f457, on the same machine, where one
-       typ run costs 264 CPU-seconds; 46 typ runs against the budget of
-       30, which stays open
+     - The dac bench terminates the sense line at both ends and allows
+       1000 Newton iterations, which removes gmin stepping from every
+       code, and saves only its two vectors. The whole-circuit, short-run,
+       ramp and dac decks solve with KLU, the offset runs start from the
+       settled sample phase, and the supply bench stops its whole-circuit
+       runs once the pattern has read (note "Testbenches: CPU time in the
+       sparse solver and the offset sample phase"). Every printed figure
+       stayed the same to its last digit or the one before.
+     - clean-clone CI on 30a09e5: 147.1 CPU-minutes and 21.5 minutes wall
+       against 183.4 and 25.8 on fb97844 and 225.2 and 36.1 on e76f457, on
+       the same machine, where one typ run now costs 281 CPU-seconds; 31.4
+       typ runs against the budget of 30, which stays open

@@ -327,4 +327,4 @@ The circuit of section 5 was merged with the final supply-rejection repair (cda0
 
 Every 1 us case holds, and five 20 us cases miss. With the supply rejection merged the DAC output at ff_hot comes within 0.1% of its final value only at 17.69 us (1.672 V of 1.89 V), while the detector reads good at 16.94 us (1.60 V) and the timer passes 0.36 us later, so bias_good rises 0.39 us early. At ff_hot_highrc the DAC is within 0.1% at 17.83 us (1.525 V of 1.71 V), the detector reads good at 18.70 us and bias_good rises at 19.28 us. These two points are read from a copy of the startup deck that saved the internal nodes.
 
-The limit is the DC supply sensitivity of the ramp current, 0.35 to 0.45%/V at tt and ff. On a slow ramp the DAC output comes within 0.1% of its final value once avdd is about 0.2 V below the final supply, wherever that final supply lies in the range, and at ss the headroom of the DAC's cascode bias sets the point near 1.69 V instead. The window of 0.5 us is 45 mV of a 20 us ramp, so a bias_good that waits for a supply threshold cannot rise inside it at every final supply. Meeting the row needs a ramp current about four times less sensitive to avdd, so that the headroom knee sets the point at every corner, or a condition that reads the DAC's settling itself. Neither was built, and the row stays listed as unmet with these figures. A bias_good that rises early on a slow ramp leaves the first trial within 0.06% of the final current (ramp_current_settling), and one that rises late delays the calibration.
+The limit is the DC supply sensitivity of the ramp current, 0.39 to 0.57%/V over the corners (supply bench on 30a09e5). On a slow ramp the DAC output comes within 0.1% of its final value once avdd is about 0.2 V below the final supply, wherever that final supply lies in the range, and at ss the headroom of the DAC's cascode bias sets the point near 1.69 V instead. The window of 0.5 us is 45 mV of a 20 us ramp, so a bias_good that waits for a supply threshold cannot rise inside it at every final supply. Meeting the row needs a ramp current about four times less sensitive to avdd, so that the headroom knee sets the point at every corner, or a condition that reads the DAC's settling itself. Neither was built, and the row stays listed as unmet with these figures. A bias_good that rises early on a slow ramp leaves the first trial within 0.06% of the final current (ramp_current_settling), and one that rises late delays the calibration.

@@ -173,48 +173,49 @@ every bench (signoff prints such mixed runs as "on the schematic"). Model
 figures come from the real-number model with parameters fitted at that
 corner. The logic rows come from the controller RTL in Icarus and from
 the stock OpenROAD flow. The figures are from the clean-clone CI run
-(`signoff run signoff/rowramp.toml`) on commit fb97844, which
-doc/datasheet.rst also reads. Two rows pend, listed in signoff/pending
-with their reasons.
+(`signoff run signoff/rowramp.toml`) on commit 30a09e5, which
+doc/datasheet.rst also reads. Two rows stand unmet after three recorded
+attempts each, listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | Bench |
 |---|---|---|---|---|---|---|---|
 | conversion_typical | at most 2 LSB | 0 LSB | | | | | typ, trim 59 from make calib |
 | analog_power | at most 3 mW | 1.70 mW | | | | | typ |
-| channels_calibrated | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB | 0 LSB | 0 LSB | calibrated |
+| channels_calibrated | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
 | conversion_time | at most 330 ns | 327.5 ns | 327.5 ns | 327.5 ns | 327.5 ns | 327.5 ns | calibrated |
-| reference_code | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | 1 LSB | 1 LSB | calibrated, trim from the model |
-| model_agreement | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
-| ramp_linearity | at most 0.5% | 0.0019% | 0.0028% | 0.019% | 0.0018% | 0.017% | ramp |
+| reference_code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB | 0 LSB | calibrated, trim from the model |
+| model_agreement | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | calibrated |
+| ramp_linearity | at most 0.5% | 0.0037% | 0.0021% | 0.021% | 0.0024% | 0.016% | ramp |
 | comparator_offset | within 5 mV at 3 sigma | -1.28 to -0.33 mV | | | | | offset, 30 samples |
-| reference_startup | at most 2 us | 1.39 us | 1.73 us | 1.16 us | 1.57 us | 1.37 us | startup |
-| ota_phase_margin | at least 60 deg | 83.4 deg | 85.9 deg | 81.0 deg | 80.6 deg | 86.0 deg | ota_loop |
-| calibration_time | at most 8 us | 5.75 us | 5.97 us | 5.56 us | 5.59 us | 5.97 us | model, from the start of a 1 us supply ramp |
-| dnl (stretch) | at most 0.5 LSB | 0.026 LSB | 0.093 LSB | 0.025 LSB | 0.031 LSB | 0.029 LSB | model |
+| reference_startup | at most 2 us | 1.47 us | 1.87 us | 1.27 us | 1.72 us | 1.51 us | startup |
+| ota_phase_margin | at least 60 deg | 83.4 deg | 85.8 deg | 81.1 deg | 80.6 deg | 86.0 deg | ota_loop |
+| calibration_time | at most 8 us | 5.59 us | 6.12 us | 5.26 us | 5.76 us | 5.69 us | model, from the start of a 1 us supply ramp |
+| dnl (stretch) | at most 0.5 LSB | 0.026 LSB | 0.059 LSB | 0.027 LSB | 0.028 LSB | 0.030 LSB | model |
 | logic_bench | 0 failures | 0 | | | | | logic |
 | logic_reset | 0 unknown outputs | 0 | | | | | logic |
 | flow_violations | 0 | 0 | | | | | flow |
 | flow_setup_slack | at least 0 ns | +0.314 ns | | | | | flow |
 | flow_hold_slack | at least 0 ns | +0.092 ns | | | | | flow |
-| trim_window | 8 to 119 | 59 | 98 | 24 | 20 | 106 | calibrated |
-| ramp_current_settling | within 0.1% | -0.0074% | -0.0036% | -0.011% | -0.012% | -0.0027% | startup, 1 and 20 us ramps, worst |
-| bias_good_delay (open) | 0 to 0.5 us | 0.351 / 0.377 us | 0.336 / 0.503 us | 0.396 / 0.158 us | 0.091 / 0.044 us | 0.494 / 0.439 us | startup, 1 / 20 us ramps |
-| bias_good_slow_fall | at least 0 mV | 71.4 mV | 86.1 mV | 40.1 mV | 58.1 mV | 80.0 mV | supply_fall |
-| bias_good_fast_fall | at least 0 mV | 64.9 mV | 55.0 mV | 69.9 mV | 34.9 mV | 94.9 mV | supply_fall |
+| trim_window | 8 to 119 | 59 | 98 | 24 | 20 | 105 | calibrated |
+| ramp_current_settling | within 0.1% | -0.043% | -0.0088% | -0.058% | +0.022% | -0.017% | startup, 1 and 20 us ramps, worst |
+| bias_good_delay (unmet) | 0 to 0.5 us | 0.257 / 0.474 us | 0.279 / 0.140 us | 0.065 / -0.392 us | 0.094 / 0.032 us | 0.217 / 1.449 us | startup, 1 / 20 us ramps |
+| bias_good_slow_fall | at least 0 mV | 73.5 mV | 91.6 mV | 31.6 mV | 49.8 mV | 84.0 mV | supply_fall |
+| bias_good_fast_fall | at least 0 mV | 259.9 mV | 244.9 mV | 239.8 mV | 189.9 mV | 319.8 mV | supply_fall |
 | bias_good_false_rises | 0 | 0 | 0 | 0 | 0 | 0 | supply_fall |
 | bias_good_ripple_startup | 0 | 0 | 0 | 0 | 0 | 0 | supply_disturb |
-| bias_good_disturbance (open) | 0 windows | 3 | 4 | 3 | 4 | 3 | supply_disturb |
-| dac_temperature_drift | within 0.6% | -0.054% | -0.335% | +0.322% | -0.302% | +0.295% | dac_temp |
-| ramp_start_shift | within 0.5 mV | -0.075 mV | -0.261 mV | -0.007 mV | -0.055 mV | -0.097 mV | ramp |
+| bias_good_disturbance | 0 windows | 0 | 0 | 0 | 0 | 0 | supply_disturb |
+| dac_temperature_drift | within 0.6% | -0.160% | -0.190% | +0.448% | -0.152% | +0.422% | dac_temp |
+| ramp_start_shift | within 0.5 mV | -0.079 mV | -0.265 mV | -0.012 mV | -0.058 mV | -0.099 mV | ramp |
 | comparator_offset_corners | within 5 mV at 3 sigma | | -0.75 to -0.29 mV | -3.89 to -0.21 mV | | | offset, 30 samples |
 | sample_settling | within 0.3125 mV | 0.000 mV | 0.0045 mV | 0.000 mV | -0.0002 mV | 0.000 mV | sample_settle |
-| supply_drift | at most 2 LSB | 0 LSB | 1 LSB | 1 LSB | 1 LSB | 0 LSB | supply |
-| count_start_offset | within 1.5 ns | -1.17 ns | +0.23 ns | -1.08 ns | -0.07 ns | -0.27 ns | model |
-| dac_step (unmet) | at most 1.04 units | 1.04 to 1.59 units | | | | | dac, 30 samples |
+| supply_drift | at most 2 LSB | 0 LSB | 1 LSB | 0 LSB | 1 LSB | 1 LSB | supply |
+| count_start_offset | within 1.5 ns | -1.19 ns | +0.21 ns | -1.10 ns | -0.06 ns | -0.32 ns | model |
+| dac_step (unmet) | at most 1.04 units | 1.06 to 1.72 units | | | | | dac, 30 samples |
 
-The run ended SIGNOFF OPEN. Only dac_step (recorded out of reach after
-three attempts), bias_good_delay (ss_cold with a 20 us ramp, 3 ns over)
-and bias_good_disturbance missed, all three listed in signoff/pending. The drawn core passes `signoff run signoff/ramp_integrator.toml`
+The run ended SIGNOFF OPEN. Only dac_step and bias_good_delay (with a
+20 us supply ramp at ff_hot and ff_hot_highrc) missed, both recorded out
+of reach after three attempts (tests/cases/dac_step and
+tests/cases/bias_good_delay) and listed in signoff/pending. The drawn core passes `signoff run signoff/ramp_integrator.toml`
 (SIGNOFF PASS: zero DRC errors in both decks, an LVS match, and a loop
 margin of at least 80 degrees on its extraction).
 
@@ -223,10 +224,10 @@ core at each corner and runs the controller RTL itself for the search, so
 its trim is the one the controller would find on those parameters. Its
 DNL comes from a slow input ramp on four channels at both count delays.
 The converter's transfer is fitted to the trip times of the four pattern
-channels: its offset lies between -0.41 and -0.05 LSB and its gain error
-between -0.13% and +0.69% over the five corners. With the trim found at
-1.8 V, the ramp slope moves by 0.26 to 0.38%/V (supply bench). At trim 64
-the DAC output stays within 0.34% of its 27 C value from -20 to 85 C at
+channels: its offset lies between -0.43 and -0.05 LSB and its gain error
+between +0.21% and +0.54% over the five corners. With the trim found at
+1.8 V, the ramp slope moves by 0.39 to 0.57%/V (supply bench). At trim 64
+the DAC output stays within 0.45% of its 27 C value from -20 to 85 C at
 every corner (dac_temp bench, note "Bias: ramp current against
 temperature").
 
@@ -238,34 +239,34 @@ ramp starts (note "Controller: code pins past the conversion time").
 
 The transistor start-up search (make calib) is recorded in
 tests/cases/calib_record.csv with the runs of earlier designs. Its newest
-runs, on commit 7315478, started from the circuit's operating point and
-set cal_done 3.74 us after reset at each condition, as the table below
-shows.
+runs, on the circuit of commit c541be9 (recorded in b14f6f4), started from
+the circuit's operating point and set cal_done 3.74 us after reset at
+each condition, as the table below shows.
 
 | Condition | Trim code | Reference code | cal_fault |
 |---|---|---|---|
 | tt, 1.8 V, 27 C | 59 | 112 | 0 |
-| ss_cold, 1.71 V, -20 C | 98 | 111 | 0 |
+| ss_cold, 1.71 V, -20 C | 98 | 112 | 0 |
 | ff_hot, 1.89 V, 85 C | 24 | 112 | 0 |
 
-make powerup ran the whole circuit from zero supply on commit 86caa45
+make powerup ran the whole circuit from zero supply on commit b14f6f4
 (tests/cases/powerup_record.csv). At tt, 1.8 V, 27 C bias_good rose
-2.04 us and cal_done 5.76 us after the start of the 1 us supply ramp
-(trim 59, reference 112). At ss, 85 C, 1.71 V they rose at 2.68 us and
-6.41 us (trim 99, reference 112), within the specification's 8 us.
+1.93 us and cal_done 5.66 us after the start of the 1 us supply ramp
+(trim 59, reference 112). At ss, 85 C, 1.71 V they rose at 2.31 us and
+6.04 us (trim 99, reference 112), within the specification's 8 us.
 
 make crossings ran the startup, supply_fall, supply_disturb, ota_loop,
-sample_settle, dac_temp, calibrated and model benches at five more
-crossings (ff at 85 C and 1.71 V, ff at -20 C and 1.89 V, ss at 85 C, tt
-at -20 C and at 85 C), as tests/cases/crossings_record.csv shows: the
-short benches without start-up and the calibrated bench on 7315478 (with
-the new calibration record not yet committed), the start-up, supply and
-model benches on 86caa45. Every row held there except
-count_start_offset at ff, -20 C, 1.89 V (-2.12 ns, also -2.07 ns before
-the review repairs), bias_good_delay (0.84 us at ss, 85 C with a 20 us
-ramp) and the disturbance windows, all listed in signoff/pending. The
-model's calibration ended within 5.37 to 6.39 us of the supply ramp's
-start, and the largest channel error was 1 LSB.
+sample_settle, dac_temp, calibrated and model benches on commit d9859d3
+at five more crossings (ff at 85 C and 1.71 V, ff at -20 C and 1.89 V,
+ss at 85 C, tt at -20 C and at 85 C), as tests/cases/crossings_record.csv
+shows. An earlier run had dropped the temperature from the reference
+decks and was not kept (note "Crossings: temperature dropped from the
+reference decks"). Every row held there except count_start_offset at ff,
+-20 C, 1.89 V (-2.14 ns) and bias_good_delay with a 20 us ramp at ff,
+-20 C (-0.43 us), ss, 85 C (1.59 us) and tt, 85 C (0.51 us), both listed
+in signoff/pending. No disturbance window was misjudged at any crossing.
+The model's calibration ended within 5.29 to 5.98 us of the supply
+ramp's start, and the largest channel error was 1 LSB.
 
 ## 4 Tools
 
