@@ -450,5 +450,7 @@ schematic, with the ramp integrator extracted, unless a record is named.
        stayed the same to its last digit or the one before.
      - clean-clone CI on 30a09e5: 147.1 CPU-minutes and 21.5 minutes wall
        against 183.4 and 25.8 on fb97844 and 225.2 and 36.1 on e76f457, on
-       the same machine, where one typ run now costs 281 CPU-seconds; 31.4
-       typ runs against the budget of 30, which stays open
+       the same machine, where one typ run cost 281 CPU-seconds (31.4 typ
+       runs); a second run on 7df18a0 with identical figures took 166.1
+       CPU-minutes and 23.8 minutes wall against a typ run of 270 s (36.9
+       typ runs); the budget of 30 stays open

@@ -173,8 +173,9 @@ every bench (signoff prints such mixed runs as "on the schematic"). Model
 figures come from the real-number model with parameters fitted at that
 corner. The logic rows come from the controller RTL in Icarus and from
 the stock OpenROAD flow. The figures are from the clean-clone CI run
-(`signoff run signoff/rowramp.toml`) on commit 30a09e5, which
-doc/datasheet.rst also reads. Two rows stand unmet after three recorded
+(`signoff run signoff/rowramp.toml`) on commit 30a09e5, and a second
+clean-clone run on 7df18a0, which doc/datasheet.rst reads, printed the
+same figures. Two rows stand unmet after three recorded
 attempts each, listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | Bench |
