@@ -731,10 +731,10 @@ def identity_text(identity):
 
 
 def renumbered(content):
-    """README section 2 is section 3 of the datasheet."""
+    """README section 2 is section 3 of the datasheet, in cross-references."""
     if isinstance(content, list):
         return [renumbered(item) for item in content]
-    return re.sub(r"(^|\bsection )2\.(\d)", r"\g<1>3.\2", content)
+    return re.sub(r"\bsection 2\.(\d)", r"section 3.\1", content)
 
 
 def design_sections(readme):
@@ -760,7 +760,7 @@ def design_sections(readme):
     for kind, content in pins:
         content = renumbered(content)
         if kind == "heading":
-            out += heading(content, "-")
+            out += heading(re.sub(r"^2\.", "3.", content), "-")
         elif kind == "table":
             out += list_table([escape(cell) for cell in content[0]],
                               [[escape(cell) for cell in row] for row in content[1:]])

@@ -492,6 +492,7 @@ Pins below, see section 2.1.
 | Pin | Direction | Description |
 |---|---|---|
 | busy | output | see section 2.1 |
+| vbot | input | 2.5 V at most |
 
 ### 2.1 Requests
 
@@ -520,6 +521,7 @@ def test_pin_subsections_tables_and_lists(tmp_path):
     assert "3.1 Requests\n------------" in text
     assert "see section 3.1" in text and "section 2.1" not in text and "###" not in text
     assert "* The load must be high across one rising edge." in text
+    assert "2.5 V at most" in text
 
 
 @pytest.mark.parametrize("table", ["| a | b |\n|---|---|\n| 1 |", "| a | b |"])
